@@ -1,0 +1,1 @@
+"""Matched layout primitives for SKY130 thick-oxide devices."""

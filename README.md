@@ -1,0 +1,58 @@
+# fogmatch
+
+fogmatch is a Python library of matched layout primitives for the SKY130 thick-oxide devices nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1. It draws single devices, guard rings, common-centroid pairs, cascode current mirrors and MIM capacitor arrays with gdstk, and each primitive returns its cell together with a record of its ports and matched groups. The library also contains layout checks for guard rings, centroids and dummy units, which cover what the PDK's rule deck does not judge.
+
+The primitives are proven on a differential ramp-and-comparator voltage-to-time converter that runs at 3.3 V and 10 MS/s. Its cells are built from fogmatch alone by the generators in the package vtc. Every cell also has a SPICE schematic in cells/, written apart from its generator, so LVS compares two independent descriptions.
+
+## Getting started
+
+From the top of the repository, run:
+
+    make
+    make test
+
+`make` sets up a virtual environment in .venv, builds every layout and netlist, and prints where they are. The layouts are written to build/gds/, and the extracted netlists to build/extracted/. The schematics are the files in cells/.
+
+`make test` runs the unit tests and then `signoff run signoff/vtc.toml`, which judges the converter's cells. Only SIGNOFF PASS on the last line of its output means that they are signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, one row per line with its reason and best figure. CI prints that list just before it runs `make test`. SIGNOFF FAIL makes `make test` fail.
+
+## Requirements
+
+You need these tools on your PATH:
+
+- the SKY130 PDK (sky130A) under $PDK_ROOT
+- Magic
+- netgen
+- ngspice
+- KLayout
+- Python 3.11 as `python3`, with the venv module
+- `signoff`, the sign-off command
+
+`signoff` runs the PDK's DRC, Magic extraction, netgen LVS and the project's own benches on the extracted netlists, over corners and mismatch. The Python packages gdstk, klayout and numpy come from PyPI, and `make` installs them into .venv together with pytest.
+
+## Cells
+
+### vtc_ramp
+
+vtc_ramp is the ramp current generator. It mirrors IBIAS into a cascoded p-channel source and a cascoded n-channel sink of 50 uA each, which ramp the two hold nodes, and into a 10 uA cascoded sink for the bias cell of the comparator and delay stage. The reference devices are placed in the same matched rows as the output devices, with dummies at the row ends and a guard ring around each device group. The gate lines of the ramp mirrors carry MIM filter capacitors.
+
+| Port | Direction | Function |
+|---|---|---|
+| IBIAS | input | reference current of 10 uA into the cell |
+| OUTP | output | 50 uA from the cascoded p-channel source |
+| OUTN | output | 50 uA into the cascoded n-channel sink |
+| IBOUT | output | 10 uA cascoded sink that feeds the comparator and delay-stage bias cell |
+| VDD, VSS | supply | 3.3 V and ground |
+
+## Repository
+
+| Path | Contains |
+|---|---|
+| fogmatch/ | the primitives library and its layout checks |
+| vtc/ | a layout generator for each converter cell, and the sizing budget |
+| cells/ | SPICE schematics, one per cell |
+| benches/ | ngspice testbenches and the scripts that turn their results into figures |
+| signoff/ | the sign-off configuration vtc.toml, the locked specification vtc.limits.toml, and the pending list |
+| tests/ | unit tests, with their inputs in tests/cases, files from elsewhere in tests/fixtures and fault patches in tests/faults |
+| doc/ | datasheet, design review table and characterisation reports |
+
+Everything generated goes into build/, and none of it is committed. `make clean` removes it.
