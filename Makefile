@@ -1,9 +1,11 @@
 # fogmatch build and test
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON := .venv/bin/python
 CONFIG := signoff/vtc.toml
 
-.PHONY: all layouts netlists test clean
+.PHONY: all layouts netlists checks test clean
 
 all: layouts netlists
 	@echo
@@ -22,10 +24,16 @@ layouts: .venv/.installed
 netlists: layouts
 	signoff extract $(CONFIG)
 
+# Run the library's own layout checks on every built cell
+checks: layouts
+	$(PYTHON) -m fogmatch.check guard-ring build/gds/vtc_ramp.gds vtc_ramp
+
 # Time the sign-off here because it is most of a CI run
 test: .venv/.installed layouts
 	$(PYTHON) -m pytest -q
-	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory checks
+	@mkdir -p build; start=$$(date +%s); status=0; \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:

@@ -94,21 +94,28 @@ XMPN2 pn pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=9 l=12
 XMPN3 pn pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=9 l=12
 XMPN4 pn pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=9 l=12
 
-* p cascodes on pcas, 36 um x 6 um fingers
-XMPRC1 pgate pcas pr VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=6
-XMPRC2 pgate pcas pr VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=6
-XMPSC1 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=6
-XMPSC2 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=6
-XMPSC3 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=6
-XMPSC4 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=6
-XMPSC5 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=6
-XMPSC6 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=6
-XMPSC7 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=6
-XMPSC8 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=6
-XMPSC9 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=6
-XMPSC10 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=6
-XMPNC1 ncas pcas pn VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=6
-XMPNC2 ncas pcas pn VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=6
+* p cascodes on pcas, 24 um x 6 um fingers
+XMPRC1 pgate pcas pr VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPRC2 pgate pcas pr VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPRC3 pgate pcas pr VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPSC1 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPSC2 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPSC3 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPSC4 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPSC5 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPSC6 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPSC7 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPSC8 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPSC9 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPSC10 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPSC11 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPSC12 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPSC13 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPSC14 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPSC15 OUTP pcas ps VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPNC1 ncas pcas pn VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPNC2 ncas pcas pn VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
+XMPNC3 ncas pcas pn VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6
 
 * p cascode bias
 XMPD1 pcas pcas VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=9 l=12

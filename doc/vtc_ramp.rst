@@ -1,0 +1,103 @@
+vtc_ramp
+========
+
+vtc_ramp turns the 10 uA reference on IBIAS into the two ramp currents of the
+converter. A p-channel cascode source drives OUTP, which charges B_P, and an
+n-channel cascode sink drives OUTN, which discharges B_N. Each output carries
+5 x IBIAS (50 uA). A third output, IBOUT, sinks 1 x IBIAS (10 uA) from the
+diode of vtc_bias, so the comparator and the delay stage get their current from
+a gate line of their own and never from the ramp's.
+
+Ports
+-----
+
+============  =========  ===========================================================
+Port          Direction  Function
+============  =========  ===========================================================
+VDD, VSS      supply     3.3 V and ground
+IBIAS         input      10 uA into the cell, from the chip's bias generator
+OUTP          output     50 uA out of the cell into B_P (0.3 V to 1.8 V)
+OUTN          output     50 uA into the cell from B_N (1.2 V to 2.7 V)
+IBOUT         output     10 uA into the cell from the diode of vtc_bias
+============  =========  ===========================================================
+
+Circuit
+-------
+
+IBIAS feeds the n-channel reference of a low-voltage cascode mirror. Its gate
+line (IBIAS itself) drives five matched n-channel outputs of 1 x and 5 x, all in
+one common-centroid array: the 5 x sink, a 1 x copy that sets the p-channel
+reference, a 1 x copy that biases the p-channel cascode line, and the 1 x IBOUT
+copy. The p-channel mirror copies its reference into the 5 x source and into a
+1 x branch that biases the n-channel cascode line. Every output is cascoded, so
+every mirror device sits at the same drain voltage as its reference.
+
+The cascode lines come from diode-connected devices of a quarter of the unit's
+W/L. They leave 0.52 V across each n-channel mirror device at tt, against a
+saturation voltage of 0.38 V, and at least 0.11 V above saturation at every
+corner (the least is at -40 C). The p-channel mirror keeps at least 0.15 V.
+
+The two diode branches and the mirrors form a loop with a stable state in which
+no current flows. The start-up device XMNST (drain VDD, gate IBIAS, source on the
+n-channel cascode line) breaks it: while the loop is off, the bias generator
+pulls IBIAS high and XMNST lifts the cascode line. Once the loop runs, IBIAS sits
+about 0.45 V below the cascode line and XMNST is off. Without XMNST the cell
+stays off at every corner when the supply and IBIAS ramp up from zero.
+
+Sizing
+------
+
+=====================  ===============  =========  =================================================
+Devices                Finger W x L     Fingers    Reason
+=====================  ===============  =========  =================================================
+n mirror unit (1 x)    5 um x 20 um     4          400 um2 a unit, 0.46 V overdrive at 10 uA (tt)
+p mirror unit (1 x)    9 um x 12 um     4          432 um2 a unit, 0.44 V overdrive at 10 uA (tt)
+n cascode (1 x)        5 um x 3 um      2          0.28 V saturation voltage
+p cascode (1 x)        24 um x 6 um     3          impact ionisation at 2.4 V across it (see below)
+n cascode diode        5 um x 20 um     1          quarter of the unit's W/L
+p cascode diode        9 um x 12 um     1          quarter of the unit's W/L
+start-up               5 um x 1 um      1
+=====================  ===============  =========  =================================================
+
+The 5 x outputs repeat the unit five times. The p cascode was first sized at
+two fingers of 9 um x 1.5 um a unit. At the start of a ramp, with OUTP at 0.3 V,
+it then carried 2.4 V and its impact ionisation current raised the output
+current by 1 %, which read as 0.59 Mohm of output resistance at tt. At the same
+W/L with 6 um fingers the smallest chord resistance over the swing is 139 Mohm
+or more. The fingers are 24 um wide, three a unit, because the middle of a
+wider diffusion lies more than 15 um from the ring's tap (Magic's LU.3), and
+24 um stays in the model bin above 20 um.
+
+Current
+-------
+
+The cell draws 90 uA from VDD, IBIAS included: 50 uA for the p-channel source
+and 10 uA in each of the reference, p-channel reference, p-cascode and
+n-cascode branches. The 50 uA of the n-channel sink flows from B_N, and the
+10 uA of IBOUT from the supply of vtc_bias.
+
+Results
+-------
+
+The ramp bench (benches/ramp.sp) holds OUTP at 1.1 V, OUTN at 1.9 V and IBOUT at
+VDD - 1.5 V, sweeps each output over the swing of its hold node, and ramps the
+supply and IBIAS up from zero. The project's rows on it are in
+signoff/vtc.toml, and they are judged at the three corners of the
+specification and at ss, 3.0 V, -40 C (corner ss_cold), which the operating
+range allows.
+
+The figures below come from ``signoff sim signoff/vtc.toml ramp``, on the
+netlist extracted from the layout. The same command with ``--schematic`` gives
+the same figures to within 0.1 Mohm.
+
+=====================  ========  ========  ========  ========  ==============
+Figure                 tt        ss        ff        ss_cold   Row
+=====================  ========  ========  ========  ========  ==============
+source_ua              50.006    50.004    50.010    50.003    49 to 51
+sink_ua                50.004    50.004    50.004    50.004    49 to 51
+mismatch_pct           0.005     -0.000    0.011     -0.002    -1 to 1
+rout_source_mohm       263       239       139       190       8 or more
+rout_sink_mohm         83        62        95        90        8 or more
+bias_ua                10.001    10.000    10.001    10.000    9.8 to 10.2
+supply_ua              90.01     90.00     90.01     90.00     100 or less
+=====================  ========  ========  ========  ========  ==============

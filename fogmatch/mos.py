@@ -1,0 +1,285 @@
+"""Thick-oxide MOS row"""
+
+import math
+import zlib
+from dataclasses import dataclass, field
+
+import gdstk
+
+from fogmatch.shapes import Box, around, rect
+from fogmatch.tech import DEVICES, RULES, on_grid
+
+# Source and drain region, just wide enough for one licon column between gates
+REGION = RULES["licon.1"] + 2 * RULES["licon.5c"]
+
+# Contact columns stay this far inside the diffusion ends
+CONTACT_MARGIN = 0.1
+
+# Gate strap above the diffusion, poly, li and met1 of one licon with its enclosures
+STRAP_HEIGHT = RULES["licon.1"] + 2 * RULES["licon.8a"]
+
+# Gap from the diffusion to the strap, the largest that its poly contact (licon.9
+# with psd.5a), its li (li.3) and its met1 (m1.2) need from the region contacts,
+# rounded up to 0.1 um
+STRAP_GAP = (
+    math.ceil(
+        10
+        * max(
+            RULES["licon.9"] + RULES["psd.5a"] - RULES["licon.8a"],
+            RULES["li.5"] - CONTACT_MARGIN + RULES["li.3"],
+            RULES["li.5"] + RULES["m1.5"] - CONTACT_MARGIN + RULES["m1.2"],
+        )
+        - 1e-9
+    )
+    / 10
+)
+
+# Met1 over a region, wide enough for via1 with its enclosure
+STRIP = RULES["via.1a"] + 2 * RULES["via.4a"]
+
+LICON_PITCH = RULES["licon.1"] + RULES["licon.2"]
+MCON_PITCH = RULES["ct.1"] + RULES["ct.2"]
+
+
+@dataclass
+class Region:
+    index: int
+    role: str
+    box: Box
+    strip: Box
+
+    @property
+    def x(self):
+        return self.strip.center[0]
+
+
+@dataclass
+class Gate:
+    index: int
+    box: Box
+    dummy: bool
+
+    @property
+    def center(self):
+        return self.box.center
+
+
+@dataclass
+class Device:
+    kind: str
+    w: float
+    l: float
+    fingers: int
+    diff: Box
+    strap: Box
+    extent: Box
+    regions: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+    cell: gdstk.Cell = None
+
+    def role(self, role):
+        return [region for region in self.regions if region.role == role]
+
+    @property
+    def sources(self):
+        return self.role("source")
+
+    @property
+    def drains(self):
+        return self.role("drain")
+
+    @property
+    def active_gates(self):
+        return [gate for gate in self.gates if not gate.dummy]
+
+
+def check_parameters(kind, widths, l, fingers, dummies):
+    if kind not in DEVICES:
+        raise ValueError(f"kind must be one of {', '.join(sorted(DEVICES))}, not {kind!r}")
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+    if len(widths) != fingers:
+        raise ValueError(f"w must be one width or one per finger, not {len(widths)} for {fingers} fingers")
+    limits = DEVICES[kind]
+    checks = [("w", width, limits["w_min"]) for width in widths] + [("l", l, limits["l_min"])]
+    for name, value, least in checks:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < least - 1e-9:
+            raise ValueError(f"{name} = {value} um is below the thick-oxide minimum of {least} um for {kind}")
+        if not on_grid(value):
+            raise ValueError(f"{name} = {value} um is off the 5 nm drawing grid")
+    if dummies and fingers % 2:
+        raise ValueError(f"fingers must be even with dummies, so that both row ends are sources, not {fingers}")
+
+
+def spread(low, high, size, pitch):
+    """Lower edges of as many cuts of a size as fit between low and high, centred."""
+    count = max(1, math.floor((high - low - size) / pitch + 1e-9) + 1)
+    start = (low + high) / 2 - ((count - 1) * pitch + size) / 2
+    return [start + index * pitch for index in range(count)]
+
+
+def tag(value):
+    """Spell a length for a cell name, 0.4 as 0p4 and -1.25 as m1p25."""
+    return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p").replace("-", "m")
+
+
+def column(cell, x, height, tie):
+    """Contact one region from diffusion up to met1 and return its met1 strip."""
+    licon_rows = spread(CONTACT_MARGIN, height - CONTACT_MARGIN, RULES["licon.1"], LICON_PITCH)
+    li_low = licon_rows[0] - RULES["li.5"]
+    li_high = licon_rows[-1] + RULES["licon.1"] + RULES["li.5"]
+    mcon_rows = spread(li_low, li_high, RULES["ct.1"], MCON_PITCH)
+    half = RULES["licon.1"] / 2
+    for y in licon_rows:
+        rect(cell, "licon", Box(x - half, y, x + half, y + RULES["licon.1"]))
+    for y in mcon_rows:
+        rect(cell, "mcon", Box(x - half, y, x + half, y + RULES["ct.1"]))
+    rect(cell, "li", Box(x - half, li_low, x + half, li_high))
+    low = -tie if tie else mcon_rows[0] - RULES["m1.5"]
+    strip = Box(x - STRIP / 2, low, x + STRIP / 2, mcon_rows[-1] + RULES["ct.1"] + RULES["m1.5"])
+    rect(cell, "met1", strip)
+    return strip, li_low
+
+
+# Widen a region between fingers of different widths, so that the step in its
+# diffusion keeps clear of the shorter gate (poly.4) and the taller part still
+# holds a contact column (hvdifftap.14, licon.5c)
+STEP_REGION = 0.4
+STEP_PART = 0.3
+
+# Equal parameters give the same cell, because a library takes each cell name once
+CACHE = {}
+
+
+def mos(kind, w, l, fingers, dummies=False, tie=0.0):
+    """One row of thick-oxide fingers with contacted regions and a gate strap.
+
+    Regions alternate source, drain, source from the left. The width w is one
+    number, or one per finger. With dummies, one extra finger at each end has
+    its gate and outer region tied together on li, and shares its inner region
+    with the end source. A tie length above zero runs the met1 of every source
+    and dummy region that far below the diffusion, to reach a supply rail.
+    """
+    if isinstance(w, (list, tuple)):
+        widths = tuple(w)
+    else:
+        widths = (w,) * (fingers if isinstance(fingers, int) and fingers > 0 else 1)
+    check_parameters(kind, widths, l, fingers, dummies)
+    key = (kind, widths, l, fingers, dummies, tie)
+    if key in CACHE:
+        return CACHE[key]
+
+    if len(set(widths)) == 1:
+        size = tag(widths[0])
+    else:
+        digest = zlib.crc32(repr(widths).encode()) % 10000
+        size = f"{tag(min(widths))}to{tag(max(widths))}_{digest:04d}"
+    name = f"{kind}_w{size}_l{tag(l)}_f{fingers}"
+    name += ("_d" if dummies else "") + (f"_t{tag(tie)}" if tie else "")
+    cell = gdstk.Cell(name)
+    gate_widths = ((widths[0],) + widths + (widths[-1],)) if dummies else widths
+    gate_count = len(gate_widths)
+    tallest = max(gate_widths)
+
+    # Draw regions and gates from left to right
+    regions = []
+    gates = []
+    li_bottoms = {}
+    x = 0.0
+    for index in range(gate_count + 1):
+        left = gate_widths[index - 1] if index > 0 else None
+        right = gate_widths[index] if index < gate_count else None
+        height = max(width for width in (left, right) if width is not None)
+        if left is not None and right is not None and left != right:
+            box = Box(x, 0, x + STEP_REGION, height)
+            low = min(left, right)
+            rect(cell, "diff", Box(box.x0, 0, box.x1, low))
+            if right > left:
+                part = Box(box.x1 - STEP_PART, 0, box.x1, height)
+            else:
+                part = Box(box.x0, 0, box.x0 + STEP_PART, height)
+            rect(cell, "diff", part)
+            center = part.center[0]
+        else:
+            box = Box(x, 0, x + REGION, height)
+            rect(cell, "diff", box)
+            center = box.center[0]
+        if dummies and index in (0, gate_count):
+            role = "dummy"
+        else:
+            role = "source" if (index - (1 if dummies else 0)) % 2 == 0 else "drain"
+        strip, li_low = column(cell, center, height, tie if role in ("source", "dummy") else 0.0)
+        regions.append(Region(index, role, box, strip))
+        li_bottoms[index] = li_low
+        x = box.x1
+        if right is None:
+            break
+        gate = Box(x, 0, x + l, right)
+        rect(cell, "diff", gate)
+        gates.append(Gate(index, gate, dummies and index in (0, gate_count - 1)))
+        x = gate.x1
+    length = x
+    diff = Box(0, 0, length, tallest)
+
+    # Run the gate poly up to the strap band
+    band = Box(0, tallest + STRAP_GAP, length, tallest + STRAP_GAP + STRAP_HEIGHT)
+    for gate in gates:
+        rect(cell, "poly", Box(gate.box.x0, -RULES["poly.8"], gate.box.x1, band.y1))
+    active = [gate for gate in gates if not gate.dummy]
+
+    # Strap the active gates on poly, li and met1
+    strap = Box(active[0].box.x0, band.y0, active[-1].box.x1, band.y1)
+    rect(cell, "poly", strap)
+    rect(cell, "li", strap)
+    rect(cell, "met1", strap)
+    licon_y = band.y0 + RULES["licon.8a"]
+    inset = RULES["licon.8a"]
+    licon_x = spread(strap.x0 + inset, strap.x1 - inset, RULES["licon.1"], LICON_PITCH)
+    for x in licon_x:
+        rect(cell, "licon", Box(x, licon_y, x + RULES["licon.1"], licon_y + RULES["licon.1"]))
+    mcon_y = band.y0 + (STRAP_HEIGHT - RULES["ct.1"]) / 2
+    for x in spread(strap.x0 + RULES["m1.5"], strap.x1 - RULES["m1.5"], RULES["ct.1"], MCON_PITCH):
+        rect(cell, "mcon", Box(x, mcon_y, x + RULES["ct.1"], mcon_y + RULES["ct.1"]))
+    poly_contacts = [licon_x[0], licon_x[-1] + RULES["licon.1"]]
+
+    # Tie each dummy gate to its outer region on li
+    half = RULES["licon.1"] / 2
+    for gate in gates:
+        if not gate.dummy:
+            continue
+        center = gate.box.center[0]
+        rect(cell, "licon", Box(center - half, licon_y, center + half, licon_y + RULES["licon.1"]))
+        poly_contacts += [center - half, center + half]
+        outer = regions[0] if gate.index == 0 else regions[-1]
+        rect(cell, "li", Box(outer.x - half, li_bottoms[outer.index], outer.x + half, band.y1))
+        if gate.index == 0:
+            rect(cell, "li", Box(outer.x - half, band.y0, center + half + RULES["li.5"], band.y1))
+        else:
+            rect(cell, "li", Box(center - half - RULES["li.5"], band.y0, outer.x + half, band.y1))
+
+    # Open the nitride over every poly contact
+    npc = Box(
+        min(poly_contacts) - RULES["licon.15"],
+        licon_y - RULES["licon.15"],
+        max(poly_contacts) + RULES["licon.15"],
+        licon_y + RULES["licon.1"] + RULES["licon.15"],
+    )
+    rect(cell, "npc", npc)
+
+    # Add implants and thick-oxide markers
+    drawn = Box(0, -max(RULES["poly.8"], tie), length, band.y1)
+    if kind == "nfet":
+        rect(cell, "nsdm", diff.grown(RULES["nsd.5a"]))
+        rect(cell, "hvntm", diff.grown(RULES["hvntm.3"]))
+        marker = drawn.grown(RULES["hvdifftap.22"])
+    else:
+        rect(cell, "psdm", diff.grown(RULES["psd.5a"]))
+        nwell = diff.grown(RULES["hvdifftap.17"])
+        rect(cell, "nwell", nwell)
+        marker = around([drawn.grown(RULES["hvdifftap.22"]), nwell])
+    rect(cell, "hvi", marker)
+
+    width = widths[0] if len(set(widths)) == 1 else widths
+    record = Device(kind, width, l, fingers, diff, strap, drawn, regions, gates, cell)
+    CACHE[key] = (cell, record)
+    return cell, record

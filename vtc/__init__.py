@@ -1,0 +1,1 @@
+"""Voltage-to-time converter cells"""

@@ -1,8 +1,8 @@
 # fogmatch
 
-fogmatch is a Python library of matched layout primitives for the SKY130 thick-oxide devices nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1. It draws single devices, guard rings, common-centroid pairs, cascode current mirrors and MIM capacitor arrays with gdstk, and each primitive returns its cell together with a record of its ports and matched groups. The library also contains layout checks for guard rings, centroids and dummy units, which cover what the PDK's rule deck does not judge.
+fogmatch is a Python library of matched layout primitives for the SKY130 thick-oxide devices nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1. It draws thick-oxide devices as rows of fingers, guard rings and cascode current mirrors with gdstk, and each primitive returns its cell together with a record of its ports and matched groups. Its guard ring check, on klayout.db, covers what the PDK's rule deck does not judge. The common-centroid pair, the MIM unit and its arrays, and the centroid and dummy ring checks come with the cells that need them, and signoff/pending lists them until then.
 
-The primitives are proven on a differential ramp-and-comparator voltage-to-time converter that runs at 3.3 V and 10 MS/s. Its cells are built from fogmatch alone by the generators in the package vtc. Every cell also has a SPICE schematic in cells/, written apart from its generator, so LVS compares two independent descriptions.
+The primitives are proven on a differential ramp-and-comparator voltage-to-time converter that runs at 3.3 V and 10 MS/s. Its cells are built from fogmatch alone by the generators in the package vtc, and the ramp generator vtc_ramp is the first of them. Every cell also has a SPICE schematic in cells/, written apart from its generator, so LVS compares two independent descriptions.
 
 ## Getting started
 
@@ -33,7 +33,7 @@ You need these tools on your PATH:
 
 ### vtc_ramp
 
-vtc_ramp is the ramp current generator. It mirrors IBIAS into a cascoded p-channel source and a cascoded n-channel sink of 50 uA each, which ramp the two hold nodes, and into a 10 uA cascoded sink for the bias cell of the comparator and delay stage. The reference devices are placed in the same matched rows as the output devices, with dummies at the row ends and a guard ring around each device group. The gate lines of the ramp mirrors carry MIM filter capacitors.
+vtc_ramp is the ramp current generator. It mirrors IBIAS into a cascoded p-channel source and a cascoded n-channel sink of 50 uA each, which ramp the two hold nodes, and into a 10 uA cascoded sink for the bias cell of the comparator and delay stage. The reference devices are placed in the same matched rows as the output devices, with dummies at the row ends and a guard ring around each device group. A start-up device on the n-channel cascode line makes sure that the bias loop leaves its zero-current state at power-up. The MIM filter capacitors on the ramp's gate lines and the steering switches join the cell later. doc/vtc_ramp.rst gives its design and figures.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -48,11 +48,11 @@ vtc_ramp is the ramp current generator. It mirrors IBIAS into a cascoded p-chann
 | Path | Contains |
 |---|---|
 | fogmatch/ | the primitives library and its layout checks |
-| vtc/ | a layout generator for each converter cell, and the sizing budget |
+| vtc/ | a layout generator for each converter cell |
 | cells/ | SPICE schematics, one per cell |
 | benches/ | ngspice testbenches and the scripts that turn their results into figures |
 | signoff/ | the sign-off configuration vtc.toml, the locked specification vtc.limits.toml, and the pending list |
 | tests/ | unit tests, with their inputs in tests/cases, files from elsewhere in tests/fixtures and fault patches in tests/faults |
-| doc/ | datasheet, design review table and characterisation reports |
+| doc/ | cell design notes and the design review table |
 
 Everything generated goes into build/, and none of it is committed. `make clean` removes it.
