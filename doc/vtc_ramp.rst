@@ -41,7 +41,7 @@ The two diode branches and the mirrors form a loop with a stable state in which
 no current flows. The start-up device XMNST (drain VDD, gate IBIAS, source on the
 n-channel cascode line) breaks it: while the loop is off, the bias generator
 pulls IBIAS high and XMNST lifts the cascode line. Once the loop runs, IBIAS sits
-about 0.45 V below the cascode line and XMNST is off. Without XMNST the cell
+0.38 V (ff) to 0.56 V (ss) below the cascode line, so XMNST is held off. Without XMNST the cell
 stays off at every corner when the supply and IBIAS ramp up from zero.
 
 Sizing
@@ -67,6 +67,28 @@ W/L with 6 um fingers the smallest chord resistance over the swing is 139 Mohm
 or more. The fingers are 24 um wide, three a unit, because the middle of a
 wider diffusion lies more than 15 um from the ring's tap (Magic's LU.3), and
 24 um stays in the model bin above 20 um.
+
+Layout
+------
+
+``python -m vtc.build`` draws the cell into build/gds/vtc_ramp.gds. It is
+408.6 um x 75.2 um (30,739 um2, the figure vtc_ramp.area_um2 of
+``signoff run``). The n-channel half lies at the bottom and the p-channel half,
+reflected, at the top, with a channel of met2 tracks between them.
+
+Each mirror is two matched rows. A unit cell is two fingers around a shared
+drain, and the second row is the first turned by 180 degrees, so every group's
+gate centroid falls on the array centre. The n-channel rows read
+S R S P S C S B S and S B S C S P S R S (S the 5 x sink, R the reference, P, C
+and B the 1 x copies for pgate, pcas and IBOUT). The p-channel rows read
+S R S S S N S and S N S S S R S (S the 5 x source, R the reference, N the copy
+for ncas). Every row has a dummy finger at each end, tied off on its supply.
+The cascodes sit in a row of their own beside each mirror, with the cascode
+diodes and the start-up device.
+
+The n-channel devices sit in p+ rings tied to VSS, and the p-channel devices in
+n+ rings tied to VDD inside one nwell. IBIAS, OUTP, OUTN and IBOUT are labelled
+on met2 at the left edge, VSS on the bottom ring and VDD on the top ring.
 
 Current
 -------
@@ -101,3 +123,29 @@ rout_sink_mohm         83        62        95        90        8 or more
 bias_ua                10.001    10.000    10.001    10.000    9.8 to 10.2
 supply_ua              90.01     90.00     90.01     90.00     100 or less
 =====================  ========  ========  ========  ========  ==============
+
+Verification
+------------
+
+``signoff run signoff/vtc.toml`` runs the kit's DRC, LVS against
+cells/vtc_ramp.spice and the extraction, and then the ramp bench on the
+extracted netlist. ``make checks`` runs the guard ring check of fogmatch on the
+built layout. Two planted faults must be caught on every run.
+
+==================  ===============================================  ==========================
+Fault               Patch                                            Caught by
+==================  ===============================================  ==========================
+dropped_guard_ring  tests/faults/drop_ramp_guard_ring.patch          the guard ring check
+dropped_start_up    tests/faults/drop_ramp_start_up.patch            row ramp_start_source
+==================  ===============================================  ==========================
+
+Without XMNST the DC figures are unchanged, because the operating point finds
+the running state. Only the power-up transient shows the fault, with a few nA
+at every corner.
+
+The chord resistance of the ramp bench is compared with the small-signal output
+impedance of ``signoff sim signoff/vtc.toml ramp_zout`` (benches/ramp_zout.sp)
+at three points of each swing. At every corner the smallest AC figure lies
+within 0.4 % of the smallest chord (263.3 Mohm for the source at tt by both).
+tests/test_ramp_bench.py runs the ramp bench on stand-in cells of ideal sources
+with known output resistance.

@@ -1,0 +1,74 @@
+"""Ramp bench measurement tests"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from cases.ramp_bench_cases import stub
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "ramp.sp"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def run_bench(tmp_path, cell):
+    """Run the ramp bench on a stand-in cell and return its printed figures."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    title, body = BENCH.read_text().split("\n", 1)
+    deck = tmp_path / "ramp.sp"
+    deck.write_text(f"{title}\n.param vdd=3.3\n{cell}\n{body}")
+
+    print(f"running the ramp bench in {tmp_path}")
+    result = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    print(figures)
+    return result, figures
+
+
+def test_linear_outputs(tmp_path):
+    _, figures = run_bench(tmp_path, stub())
+    assert figures["source_ua"] == pytest.approx(50, rel=1e-4)
+    assert figures["sink_ua"] == pytest.approx(50, rel=1e-4)
+    assert figures["bias_ua"] == pytest.approx(10, rel=1e-4)
+    assert figures["mismatch_pct"] == pytest.approx(0, abs=1e-4)
+    assert figures["rout_source_mohm"] == pytest.approx(10, rel=0.01)
+    assert figures["rout_sink_mohm"] == pytest.approx(10, rel=0.01)
+    assert figures["start_source_ua"] == pytest.approx(50, rel=1e-4)
+    assert figures["start_sink_ua"] == pytest.approx(50, rel=1e-4)
+
+
+def test_just_below_the_output_resistance_row(tmp_path):
+    _, figures = run_bench(tmp_path, stub(source_low=7.9e6, source_high=7.9e6, sink_low=7.9e6, sink_high=7.9e6))
+    assert figures["rout_source_mohm"] == pytest.approx(7.9, rel=0.01)
+    assert figures["rout_sink_mohm"] == pytest.approx(7.9, rel=0.01)
+
+
+@pytest.mark.parametrize("low, high", [(1e6, 100e6), (100e6, 1e6)])
+def test_smallest_resistance_is_kept_in_either_part_of_the_swing(tmp_path, low, high):
+    cell = stub(source_knee=1.0, source_low=low, source_high=high, sink_knee=2.0, sink_low=low, sink_high=high)
+    _, figures = run_bench(tmp_path, cell)
+    assert figures["rout_source_mohm"] == pytest.approx(1, rel=0.01)
+    assert figures["rout_sink_mohm"] == pytest.approx(1, rel=0.01)
+
+
+@pytest.mark.parametrize("source, sink, sign", [(51e-6, 49e-6, 1), (49e-6, 51e-6, -1)])
+def test_mismatch_sign(tmp_path, source, sink, sign):
+    _, figures = run_bench(tmp_path, stub(source=source, sink=sink))
+    assert figures["source_ua"] == pytest.approx(source * 1e6, rel=1e-4)
+    assert figures["sink_ua"] == pytest.approx(sink * 1e6, rel=1e-4)
+    assert figures["mismatch_pct"] == pytest.approx(sign * 4, rel=1e-3)
+
+
+def test_missing_cell_prints_no_figure(tmp_path):
+    result, figures = run_bench(tmp_path, "")
+    assert "rout_source_mohm" not in figures
+    assert "source_ua" not in figures
+    assert re.search(r"(?i)error|unknown subckt|could not find", result.stdout + result.stderr)
