@@ -107,6 +107,8 @@ def check_parameters(kind, widths, l, fingers, dummies):
             raise ValueError(f"{name} = {value} um is below the thick-oxide minimum of {least} um for {kind}")
         if not on_grid(value):
             raise ValueError(f"{name} = {value} um is off the 5 nm drawing grid")
+    if l > limits["l_max"] + 1e-9:
+        raise ValueError(f"l = {l} um is above {limits['l_max']} um, the longest that the kit's models of {kind} cover")
     if dummies and fingers % 2:
         raise ValueError(f"fingers must be even with dummies, so that both row ends are sources, not {fingers}")
 

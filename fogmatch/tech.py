@@ -142,9 +142,10 @@ RULES = {
 
 
 # Thick-oxide devices; the narrowest model bin starts at 0.42 um
+# The kit's model bins for both devices end at a length of 20.2 um
 DEVICES = {
-    "nfet": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "w_min": 0.42, "l_min": RULES["hvpoly.13"]},
-    "pfet": {"model": "sky130_fd_pr__pfet_g5v0d10v5", "w_min": 0.42, "l_min": RULES["hvpoly.13"]},
+    "nfet": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "w_min": 0.42, "l_min": RULES["hvpoly.13"], "l_max": 20.2},
+    "pfet": {"model": "sky130_fd_pr__pfet_g5v0d10v5", "w_min": 0.42, "l_min": RULES["hvpoly.13"], "l_max": 20.2},
 }
 
 

@@ -19,12 +19,19 @@ from fogmatch.tech import on_grid
         (("nfet", 1.0, 1.0, 1.5), "fingers must be a whole number of at least 1"),
         (("nmos", 1.0, 1.0, 2), "kind must be one of nfet, pfet"),
         (("pfet", [9.0, 9.0], 12.0, 4), "w must be one width or one per finger"),
+        (("nfet", 5.0, 20.205, 2), "l = 20.205 um is above 20.2 um, the longest that the kit's models"),
     ],
 )
 def test_forbidden_parameters(arguments, message):
     print(f"mos{arguments}: expecting '{message}'")
     with pytest.raises(ValueError, match=re.escape(message)):
         mos(*arguments)
+
+
+@pytest.mark.parametrize("kind, w, l", [("nfet", 0.42, 0.5), ("pfet", 5.0, 20.2)])
+def test_limits_themselves_are_allowed(kind, w, l):
+    print(f"mos({kind}, {w}, {l}): expecting a row")
+    mos(kind, w, l, 2)
 
 
 def test_odd_fingers_with_dummies():
