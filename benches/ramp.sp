@@ -1,9 +1,11 @@
 * vtc_ramp output currents, output resistance and start-up
 
-* IBIAS comes from an ideal 10 uA source standing in for the chip bias generator,
-* and IBOUT is held where the bias cell diode will sit
+* IBIAS stands in for the chip bias generator: 10 uA scaled by the enable
+* node, fading to nothing within 50 mV of a ceiling at VDD - 0.3 V, as a
+* p-channel mirror output would. IBOUT is held where the bias cell diode sits.
 Vdd VDD 0 dc {vdd} pwl(0 0 2u {vdd})
-Ib VDD ibias dc 10u pwl(0 0 2u 10u)
+Ven enable 0 dc 1 pwl(0 0 2u 1)
+Bib VDD ibias I = 10u*v(enable)*max(0, min(1, (v(VDD) - 0.3 - v(ibias))/0.05))
 Vp outp 0 1.1
 Vn outn 0 1.9
 Vb ibout 0 dc {vdd-1.5} pwl(0 0 2u {vdd-1.5})
@@ -19,6 +21,10 @@ let bias_ua = -i(vb)*1e6
 let mismatch_pct = 200*(source_ua - sink_ua)/(source_ua + sink_ua)
 let supply_ua = -i(vdd)*1e6
 print source_ua sink_ua bias_ua mismatch_pct supply_ua
+
+* keep the top of the IBOUT sweep in a variable, because a control line does not expand {vdd}
+let ibout_top = v(VDD) - 1.0
+set ibout_top = "$&ibout_top"
 
 * sweep OUTP over the swing of B_P and keep the smallest chord resistance
 dc vp 0.3 1.8 0.05
@@ -50,13 +56,30 @@ end
 let rout_sink_mohm = smallest/1e6
 print rout_sink_mohm
 
-* ramp the supply and IBIAS up from zero, so the loop must start by itself
-tran 10n 20u uic
-meas tran source_end find i(vp) at=19u
-meas tran sink_end find i(vn) at=19u
-let start_source_ua = source_end*1e6
-let start_sink_ua = -sink_end*1e6
-print start_source_ua start_sink_ua
+* sweep IBOUT over the range that the bias cell diode can take
+dc vb 0.9 $ibout_top 0.05
+let bias_low_ua = vecmin(-i(vb))*1e6
+let bias_high_ua = vecmax(-i(vb))*1e6
+print bias_low_ua bias_high_ua
+
+* ramp the supply and IBIAS up together from zero, so the loop must start by itself
+tran 10n 40u uic
+let source = i(vp)
+let sink = -i(vn)
+let start_source_ua = source[length(source) - 1]*1e6
+let start_sink_ua = sink[length(sink) - 1]*1e6
+let outside = (abs(source*1e6/start_source_ua - 1) gt 0.01) + (abs(sink*1e6/start_sink_ua - 1) gt 0.01)
+let settle_us = vecmax(time*(outside gt 0))*1e6
+let peak_sink_ua = vecmax(sink)*1e6
+let peak_ibias_v = vecmax(v(ibias))
+print start_source_ua start_sink_ua settle_us peak_sink_ua peak_ibias_v
+
+* let IBIAS arrive 20 us after the supply
+alter @ven[pwl] = [ 0 0 20u 0 22u 1 ]
+tran 10n 45u uic
+let late_source_ua = i(vp)[length(i(vp)) - 1]*1e6
+let late_sink_ua = -i(vn)[length(i(vn)) - 1]*1e6
+print late_source_ua late_sink_ua
 
 .endc
 .end

@@ -102,15 +102,17 @@ Results
 -------
 
 The ramp bench (benches/ramp.sp) holds OUTP at 1.1 V, OUTN at 1.9 V and IBOUT at
-VDD - 1.5 V, sweeps each output over the swing of its hold node, and ramps the
-supply and IBIAS up from zero. The project's rows on it are in
-signoff/vtc.toml, and they are judged at the three corners of the
-specification and at ss, 3.0 V, -40 C (corner ss_cold), which the operating
-range allows.
+VDD - 1.5 V, sweeps each output over the swing of its hold node and IBOUT from
+0.9 V to VDD - 1 V, and ramps the supply up from zero twice: once with IBIAS,
+and once with IBIAS 20 us late. Its IBIAS source fades out within 50 mV of
+VDD - 0.3 V, as a p-channel mirror output of the bias generator would, so the
+start-up device must work without an unlimited compliance. The project's rows
+on the bench are in signoff/vtc.toml. They are judged at the three corners of
+the specification and at ss, 3.0 V, -40 C (corner ss_cold), which the
+operating range allows.
 
 The figures below come from ``signoff sim signoff/vtc.toml ramp``, on the
-netlist extracted from the layout. The same command with ``--schematic`` gives
-the same figures to within 0.1 Mohm.
+netlist extracted from the layout.
 
 =====================  ========  ========  ========  ========  ==============
 Figure                 tt        ss        ff        ss_cold   Row
@@ -121,8 +123,25 @@ mismatch_pct           0.005     -0.000    0.011     -0.002    -1 to 1
 rout_source_mohm       263       239       139       190       8 or more
 rout_sink_mohm         83        62        95        90        8 or more
 bias_ua                10.001    10.000    10.001    10.000    9.8 to 10.2
+bias_low_ua            9.998     9.995     9.999     9.999     9.8 or more
+bias_high_ua           10.001    10.001    10.002    10.001    10.2 or less
+start_source_ua        49.88     50.11     49.86     50.03     49 or more
+start_sink_ua          49.95     50.01     49.90     50.01     49 or more
+late_source_ua         50.07     50.01     50.07     50.10     49 or more
+late_sink_ua           50.06     50.02     50.17     50.05     49 or more
 supply_ua              90.01     90.00     90.01     90.00     100 or less
+settle_us              4.79      4.98      4.75      5.13
+peak_sink_ua           698       710       686       702
+peak_ibias_v           2.26      2.24      2.29      2.43
 =====================  ========  ========  ========  ========  ==============
+
+At power-up the loop overshoots before it settles. With the supply and IBIAS
+rising over 2 us, the sink peaks near 700 uA for a fraction of a microsecond
+and both outputs stay within 1 % of their final value from about 5 us on
+(settle_us). The converter must therefore wait about 5 us after IBIAS is
+present before its first conversion, and the cells that IBOUT feeds must stand
+a short overshoot. IBIAS rises to at most 2.43 V while the loop starts, which
+the bias generator's ceiling of VDD - 0.3 V allows at every corner.
 
 Verification
 ------------

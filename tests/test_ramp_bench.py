@@ -1,5 +1,6 @@
 """Ramp bench measurement tests"""
 
+import math
 import re
 import shutil
 import subprocess
@@ -43,6 +44,24 @@ def test_linear_outputs(tmp_path):
     assert figures["rout_sink_mohm"] == pytest.approx(10, rel=0.01)
     assert figures["start_source_ua"] == pytest.approx(50, rel=1e-4)
     assert figures["start_sink_ua"] == pytest.approx(50, rel=1e-4)
+    assert figures["late_source_ua"] == pytest.approx(50, rel=1e-4)
+    assert figures["late_sink_ua"] == pytest.approx(50, rel=1e-4)
+    assert figures["bias_low_ua"] == pytest.approx(10, rel=1e-4)
+    assert figures["bias_high_ua"] == pytest.approx(10, rel=1e-4)
+    assert figures["settle_us"] == 0
+    assert figures["peak_ibias_v"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_settling_time_against_hand_calculation(tmp_path):
+    # A tail of 50 % decaying with 3 us leaves the 1 % band at 3 us x ln(50)
+    _, figures = run_bench(tmp_path, stub(tail=0.5, tail_time=3e-6))
+    assert figures["settle_us"] == pytest.approx(3 * math.log(50), abs=0.02)
+    assert figures["start_source_ua"] == pytest.approx(50, rel=1e-3)
+
+
+def test_compliance_limit_holds_ibias_below_the_supply(tmp_path):
+    _, figures = run_bench(tmp_path, stub().replace("Rbias IBIAS VSS 100k", "Rbias IBIAS VSS 10Meg"))
+    assert 2.95 < figures["peak_ibias_v"] < 3.0
 
 
 def test_just_below_the_output_resistance_row(tmp_path):
