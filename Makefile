@@ -5,7 +5,9 @@ SHELL := /bin/bash
 PYTHON := .venv/bin/python
 CONFIG := signoff/vtc.toml
 
-.PHONY: all layouts netlists checks test clean
+FIGURES := build/signoff/vtc/spec/values.csv
+
+.PHONY: all layouts netlists checks budget test clean
 
 all: layouts netlists
 	@echo
@@ -28,13 +30,19 @@ netlists: layouts
 checks: layouts
 	$(PYTHON) -m fogmatch.check guard-ring build/gds/vtc_ramp.gds vtc_ramp
 
-# Time the sign-off here because it is most of a CI run
+# Print the sizing budget from the specification, the kit and the schematics
+budget: .venv/.installed
+	$(PYTHON) -m vtc.budget
+
+# Time the sign-off here because it is most of a CI run, then hold the
+# budget's mismatch sigma against the run's 30 samples
 test: .venv/.installed layouts
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory checks
 	@mkdir -p build; start=$$(date +%s); status=0; \
 	signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
+	$(PYTHON) -m vtc.budget --figures $(FIGURES)
 
 clean:
 	rm -rf build

@@ -47,6 +47,191 @@ Plan cases
        The isolation of the gate lines in the whole converter comes with vtc
        (unbuilt:vtc).
 
+Plan review
+-----------
+
+These cases were found in the converter's plan before any cell was designed,
+and were worked in hand calculations and small ngspice decks on the kit's
+models. Each accepted case (R1 to R7) changed the plan, and the two rejected
+cases (X1, X2) are kept with the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - R1
+     - At tt, one conversion with equal ideal ramp currents gives voltage
+       slopes on B_P and B_N that differ by +1.6 % from the steering switches
+       alone, by -2.8 % from the comparator's n-channel pair, and by up to
+       -9.7 % at VD = -1 V, because the two nodes carry different parasitic
+       loads. Row slope_mismatch would then fail on a correct design, and the
+       mis-sized mirror fault could catch nothing.
+     - high
+     - Each half's slope is its ramp current over its own C_H. The slope bench
+       holds B_P and B_N at 1.1 V and 1.9 V on the extracted bias and ramp
+       cells, measures both currents, and takes each half's C_H from the
+       extracted hold array in the same mismatch sample.
+     - The currents bench, which is the current half of the slope bench, with
+       rows ramp_source_gain_mc and ramp_sink_gain_mc (OUTP/IBIAS and
+       OUTN/IBIAS within 4.9 to 5.1 in all 30 seeds at tt). Rows
+       slope_mismatch and slope_mismatch_sigma, a unit test of the slope post
+       script with unequal values in both orders, and one comparison of the
+       figure with a hand calculation come with vtc_hold and the slope bench
+       (unbuilt:vtc_hold, unbuilt:slope).
+   * - R2
+     - At tt and VD = +1 V, the clean design reads a mean of -2.5 % and a
+       three sigma of 1.2 %, so row slope_mismatch fails at -3.7 %. A planted
+       widening of 2 % moves the mean to +0.7 % and the row passes, so the
+       fault turns a failing row into a passing one.
+     - high
+     - The systematic slope mismatch is budgeted at 1 % or less at tt. The
+       mirror fault widens one of the five output units of the p-channel
+       source mirror by 25 %, which moves the mean by about 5 %, outside the
+       row for any clean mean inside the budget.
+     - Row ramp_current_mismatch (ramp bench, source against sink within 1 %
+       at every corner). The budget's slope mismatch line, which adds three
+       sigma to a systematic allocation of 1 % (vtc/budget.py,
+       tests/test_budget.py). The ``[[fault]]`` entry for the mis-sized
+       mirror, which must fail row slope_mismatch on every run, comes with
+       the slope bench (unbuilt:mirror_fault).
+   * - R3
+     - At ff, -40 C and low capacitance the MIM unit loses 12.7 % (area and
+       edge together). Ten units of 190 fF at 50 uA then give a range of
+       33.2 ns, only 10 % to 13 % above the 30 ns row.
+     - medium
+     - Each half has 11 units (about 2.1 pF). The range is 42 ns nominal and
+       36 ns at ff with low capacitance, which leaves 20 % of margin. The
+       longest conversion at ss with high capacitance grows to about 70 ns
+       with the comparator of R6, and the longer D of R6 still holds it. A
+       reference current derived from a MIM unit, the references and CLK
+       would hold C / I to the clock period at every corner. It is left for
+       a later release.
+     - The budget's lines for the range C_H / I_R at each corner's MIM
+       capacitance and for the longest conversion against the window
+       100 ns + D - START at ss with high capacitance (vtc/budget.py,
+       tests/test_budget.py). Row time_range of the linearity bench at every
+       corner comes with the whole converter (unbuilt:linearity). The
+       crossing of ss with low capacitance is run by ``make characterise``
+       (unbuilt:characterise).
+   * - R4
+     - At tt and VD = +1 V, the steering switch adds 41 fF across the swing
+       of B_N and the comparator pair 236 fF across B_P. The plan's budget
+       line for capacitance on B turned this into an HD2 of -46 dB, but a
+       full simulation of sampling and conversion showed a bow of 0.1 ps and
+       an unchanged range of 38.000 ns.
+     - medium
+     - The line is dropped. B sits at fixed voltages at the sampling instant
+       and at the crossing, so its capacitance cancels from the charge that
+       the ramp must move. C_H is sized from the time range, with kT/C as its
+       lower bound. The budget keeps the output resistance of the ramp
+       sources, the track-mode switch and the voltage coefficient of C_H.
+     - The budget's kT/C bound on C_H, its settling bound on the track-mode
+       resistance, and HD2 = A / (4 I_R R) at the 8 Mohm floor (vtc/budget.py,
+       tests/test_budget.py). Rows ramp_source_rout and ramp_sink_rout (ramp
+       bench). The linearity bench run with and without an extra nonlinear
+       load on B, whose INL must agree, comes with the linearity bench
+       (unbuilt:charge_balance). The kit's model of cap_mim_m3_1 is a linear
+       capacitor, so the voltage coefficient of C_H has no figure in
+       simulation and no line in the budget.
+   * - R5
+     - The pending list keeps the wildcard vtc:spec:* from the locked list. A
+       row that was met then regresses, and CI stays green.
+     - medium
+     - signoff/pending names each open row on its own line, with its reason
+       and best figure. The locked wildcards only say what may be listed.
+     - tests/test_pending.py, which fails on a wildcard key or a row without
+       a reason, together with the lock check of ``signoff``.
+   * - R6
+     - At ss (3.0 V, 85 C, high capacitance) and VD = +1 V, a comparator built
+       for 60 uA took 18.6 ns, so STOP came at START + 72 ns against a window
+       of about 71 ns. With START only 2 ns after T was driven, the delay at
+       VD = -1 V was 62 ps shorter than at mid-scale, which alone limits SFDR
+       to 63 dB. A faster pair at the same current raised the offset sigma to
+       2.45 mV.
+     - high
+     - The comparator has budget lines of its own: a delay of 10.5 ns or less
+       at ss with high capacitance, about 150 uA in all, and an offset sigma
+       of 1.6 mV or less by design. The bias branches are counted one by one
+       (about 40 uA). START comes 5 ns after T is driven, which holds the
+       delay flat within 8 ps. D grows to about 30 ns, so the window at ss
+       ends near 134 ns and the track phase keeps 16 ns. The current budget
+       is 350 uA (360 uA with IBOUT, case D5) against the 400 uA row.
+     - The budget's lines for the longest conversion against the window, the
+       track phase against its 15 ns floor, the comparator's offset sigma
+       from its target sizes, and the current of each branch against row
+       supply_current (vtc/budget.py, tests/test_budget.py). Row
+       comparator_offset of the offset bench comes with vtc_comparator
+       (unbuilt:offset). Rows sample_rate and sfdr of the fft bench at ss,
+       and the comparator delay that the linearity bench prints at every
+       corner, come with the whole converter (unbuilt:fft,
+       unbuilt:linearity).
+   * - R7
+     - At tt, in the 64-point record at 31/64 of the clock, a comparator tail
+       mirrored from the IBIAS diode line, which also feeds the n-channel
+       sink, gives an SFDR of 59.9 dB (HD2) without a filter capacitor. The
+       tail's drain follows B_N down by 0.7 V plus VD/2, and its Cgd moves the
+       shared line, which takes about 100 ns to recover. With 20 pF of filter
+       the SFDR is 70.2 dB, and with the tail on a gate line of its own it is
+       117.5 dB.
+     - high
+     - The comparator, and every branch whose drain follows B, is biased from
+       a gate line of its own in vtc_bias, which takes its reference from
+       IBOUT (case P2). The ramp's gate lines carry MIM filter capacitors.
+       The error budget has a line of -70 dB for bias coupling.
+     - Row ramp_bias_current (ramp bench) for IBOUT. The budget's SFDR line
+       counts bias coupling at -70 dBc (vtc/budget.py). vtc_bias comes as a cell
+       of its own (unbuilt:vtc_bias), and the filter capacitors with the MIM
+       unit (unbuilt:filter_caps, case D1). Row sfdr of the fft bench and a
+       test that the comparator's bias and the ramp's gate lines are
+       different nets in the extracted netlist come with the whole converter
+       (unbuilt:fft, unbuilt:vtc).
+   * - X1
+     - The comparator's input capacitance on B was said to make SFDR fail,
+       at 45 dB at tt. The figure came from a testbench that started the
+       ramps at ideal voltages with the nonlinear load already present, and
+       so skipped the sampling step.
+     - rejected
+     - None. With sampling simulated, the charge balance of R4 cancels the
+       load.
+     - The charge-balance run of R4 (unbuilt:charge_balance).
+   * - X2
+     - Both hold nodes would be loaded equally with a complementary
+       comparator pair, so that the voltage slopes match.
+     - rejected
+     - None. With each half's slope taken as its current over its own C_H
+       (R1), unequal loads on B_P and B_N neither change the figure nor
+       distort the output (R4). A complementary pair stays open to the
+       comparator's design.
+     - The slope bench (unbuilt:slope) and the charge-balance run of R4
+       (unbuilt:charge_balance).
+
+These were noted without a change to the plan:
+
+- Row supply_current counts the current into VDD and IBIAS. The references
+  draw about 14 uA each, which the datasheet must report apart. The datasheet
+  is not written yet, and signoff/pending has no row for it.
+- An input beyond -1.4 V differential makes the comparator flip before START,
+  so STOP has no edge. This lies outside the specified range and no bench uses
+  it, so nothing tracks it.
+- The kit's model gives a fully-on nfet_g5v0d10v5 negative thermal noise, so
+  .noise reads about 24 % low with such a switch in the path. The noise bench
+  must keep switches out of its noise path or state what it left out
+  (unbuilt:noise).
+- Unfiltered mirror stages can raise the ramp noise to about 340 uV (n half)
+  and 550 uV (p half), which brings SNDR near 60 dB. The filter capacitors of
+  R7 answer this (unbuilt:filter_caps), and row sndr will show it
+  (unbuilt:sndr).
+- CI time was estimated at 35 to 60 minutes on 2 cores, against its limit of
+  60 minutes. A plain ngspice deck spent 7.5 s loading the models, about 130
+  runs are needed, and a 6.5 us run of 171 devices took 78 s. The transient
+  noise runs are the unknown, so the wall time of ``signoff run`` must be
+  reported with every change. No row tracks it.
+
 vtc_ramp change
 ---------------
 
@@ -117,7 +302,9 @@ row says so.
        branch, which brings it to about 360 uA against the 400 uA row.
      - low
      - The budget gives the IBOUT branch a line of its own.
-     - Not built yet (unbuilt:budget).
+     - The budget's current lines, IBOUT's 10 uA among them, against row
+       supply_current (vtc/budget.py, tests/test_budget.py). The row itself
+       comes with the fft bench (unbuilt:fft).
 
 The review found these sound, with the numbers from its decks: 90.0 uA from
 VDD at every corner; at least 0.108 V above saturation in the n-channel mirror

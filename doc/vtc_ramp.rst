@@ -143,6 +143,32 @@ present before its first conversion, and the cells that IBOUT feeds must stand
 a short overshoot. IBIAS rises to at most 2.43 V while the loop starts, which
 the bias generator's ceiling of VDD - 0.3 V allows at every corner.
 
+Mismatch
+--------
+
+benches/currents.sp holds OUTP at 1.1 V and OUTN at 1.9 V with IBIAS from an
+ideal 10 uA source, and prints each output current over IBIAS. ``signoff run``
+runs it on the extracted netlist over 30 seeds at tt, and rows
+ramp_source_gain_mc and ramp_sink_gain_mc require every sample to lie between
+4.9 and 5.1. The same deck will be the current half of the slope bench.
+
+=====================  ==================  ==================  ================
+Figure                 30 seeds            300 seeds           Budget sigma
+=====================  ==================  ==================  ================
+source_gain            4.948 to 5.039      4.944 to 5.047      0.356 %
+                       (sigma 0.447 %)     (sigma 0.386 %)
+sink_gain              4.983 to 5.019      4.980 to 5.023      0.183 %
+                       (sigma 0.201 %)     (sigma 0.184 %)
+current_mismatch_pct   -1.04 to 0.87       -1.04 to 1.04       0.323 %
+                       (sigma 0.394 %)     (sigma 0.347 %)
+=====================  ==================  ==================  ================
+
+The 30-seed column comes from ``signoff run signoff/vtc.toml`` and the
+300-seed column from ``signoff sim signoff/vtc.toml currents --samples 300``.
+The budget column is the hand sum of doc/budget.rst. The p chain spreads twice
+as far as the n chain because it has two mirror stages, and its p-channel
+stage has the larger coefficient.
+
 Verification
 ------------
 

@@ -2,36 +2,19 @@
 
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from bench_runner import run_bench as run_deck
 from cases.ramp_bench_cases import stub
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "ramp.sp"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def run_bench(tmp_path, cell):
-    """Run the ramp bench on a stand-in cell and return its printed figures."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    title, body = BENCH.read_text().split("\n", 1)
-    deck = tmp_path / "ramp.sp"
-    deck.write_text(f"{title}\n.param vdd=3.3\n{cell}\n{body}")
-
-    print(f"running the ramp bench in {tmp_path}")
-    result = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
-    print(figures)
-    return result, figures
+    return run_deck(tmp_path, BENCH, cell)
 
 
 def test_linear_outputs(tmp_path):

@@ -1,0 +1,153 @@
+Sizing budget
+=============
+
+The converter's sizes follow from a handful of equations of the
+Voltage-to-Time Converter thesis (sections 4.1 and 5.1 to 5.4). vtc/budget.py
+recomputes them from the locked specification, the kit's model files and the
+drawn schematics, so that every change of a size shows its margin. Run it from
+the top of the repository:
+
+.. code-block:: console
+
+   $ make budget
+   $ .venv/bin/python -m vtc.budget --figures build/signoff/vtc/spec/values.csv
+
+The first form prints the design lines. The second, which ``make test`` runs
+after ``signoff run``, adds the lines that need figures of a sign-off run. The
+command exits with 1 when a line misses its bound and with 2 when an input is
+missing or cannot be read.
+
+Inputs
+------
+
+Nothing that the specification or the kit already states is typed into the
+budget. The remaining inputs are design targets, each with its reason.
+
+=============================  ==================================================================
+Input                          Read from
+=============================  ==================================================================
+Corners and limits             signoff/vtc.limits.toml, and the corner ss_cold and the rows
+                               ramp_source_rout, ramp_sink_rout and ramp_current_mismatch of
+                               signoff/vtc.toml, in the units that each row gives
+Mismatch coefficients          sw_mm_vth0 of nfet_g5v0d10v5 (8.2 mV um) and pfet_g5v0d10v5
+                               (12 mV um), and sw_mm_cmim (0.47 % um), from
+                               models_global.spice of the kit's continuous models
+MIM capacitance                sw_cap_mim_ca and sw_cap_mim_dw of parameters_cap_nom, _high
+                               and _low.spice, with corner_factor = 1 as signoff runs them
+Mirror ratios and gate areas   the devices of cells/vtc_ramp.spice, grouped by gate and drain
+=============================  ==================================================================
+
+=============================  ===============  ===========================================================
+Target                         Value            Reason
+=============================  ===============  ===========================================================
+MIM unit                       9.6 um x 9.6 um  190 fF at nominal, 11 units a half for about 2.1 pF
+Resolution                     10 bits          the inl row's step; settling is held to 12 bits (thesis,
+                                                section 5.1.2)
+Track-mode path                250 ohm          50 ohm source, 100 ohm input switch, 100 ohm B switch
+Sampling instant, START        50 ns, 57 ns     from CLK rising
+D at tt                        30 ns            scaled with the MIM unit's capacitance at each corner,
+                                                because the delay stage charges a MIM unit from IBIAS
+Loading delay                  2.5 ns
+Comparator delay               10.5 ns          the window at ss with high capacitance
+CLK jitter                     10 ps rms        the requirement that the datasheet will put on CLK
+Effective overdrive 2 I / gm   0.492 V (n),     operating point of cells/vtc_ramp.spice at tt, 10 uA a unit
+                               0.474 V (p)
+Comparator pair                100 um2 n, load  until vtc_comparator is drawn
+                               100 um2 p at
+                               half the gm
+Comparator noise               200 uV rms       differential, until the noise bench exists
+Comparator current             150 uA
+Delay stage and phases         60 uA            mean, with the bootstrap and the output drivers
+Bias coupling                  -70 dBc          its line of the error budget
+=============================  ===============  ===========================================================
+
+Lines
+-----
+
+Each line is computed at every corner, and the table shows the corner with the
+least margin. The figures below were printed by
+``.venv/bin/python -m vtc.budget --figures build/signoff/vtc/spec/values.csv``
+after ``make test``.
+
+==========================================  ========  ==========  =============  ==============================
+Line                                        Corner    Value       Bound          Equation or row
+==========================================  ========  ==========  =============  ==============================
+C_H against kT/C                            ss        2378 fF     62.2 fF min    thesis 4.3, 10 bits on 1 V pp
+Track-mode resistance                       ss        250 ohm     742 ohm max    thesis 4.8, 12 bits in 15.9 ns
+CLK jitter at 4.84 MHz                      ss        10 ps       48.4 ps max    thesis 4.5, row sndr
+Ramp noise, p half                          ss        118.5 uV    281.9 uV max   thesis 4.16 and 4.17
+Ramp noise, n half                          ss        116.3 uV    281.9 uV max   thesis 4.16 and 4.17
+Time range C_H x 1 V / I_R                  ff        36.5 ns     30 ns min      row time_range
+Longest conversion                          ss        70.1 ns     77.1 ns max    window 100 ns + D - START
+Track phase                                 ss        15.9 ns     15 ns min
+HD2 at the 8 Mohm row floor                           -70.1 dBc   -70 dBc max    A / (4 I_R R), A = 0.5 V
+HD2 at the least extracted chord            ss        -87.9 dBc   -70 dBc max    ramp_sink_rout, 62.2 Mohm
+SFDR of the distortion lines                          67.0 dB     60 dB min      row sfdr
+Slope mismatch sigma                                  0.324 %     1 % max        row slope_mismatch_sigma
+1 % systematic plus three sigma                       1.97 %      3 % max        row slope_mismatch
+Comparator offset sigma                               1.44 mV     2 mV max       row comparator_offset
+Supply current                                        360 uA      400 uA max     row supply_current
+==========================================  ========  ==========  =============  ==============================
+
+The jitter line takes the noise target from row sndr (56 dB) and subtracts the
+kT/C noise of both halves, the ramp noise, the comparator's noise and the two
+distortion lines, then solves equation 4.5 for the jitter that fits in what is
+left. The sine's second harmonic is A / (4 I_R R), half the peak ratio of
+equation 5.16, because the quadratic term of equation 4.13 puts half of its
+amplitude at twice the input frequency.
+
+The slope mismatch is summed stage by stage. Each mirror stage's current ratio
+has a sigma of (gm / I) times the kit's coefficient times the root of the sum of
+1 / (W L) of its two groups. The reference nr is shared by both halves, so it
+cancels between them.
+
+=====================  ==========================  =========
+Stage                  Groups                      Sigma
+=====================  ==========================  =========
+n reference to p copy  nr 400 um2, np 400 um2      0.236 %
+p reference to source  pr 432 um2, ps 2160 um2     0.267 %
+n reference to sink    nr 400 um2, ns 2000 um2     0.183 %
+C_H against C_H        11 units a half             0.021 %
+=====================  ==========================  =========
+
+The current budget counts the branches of vtc_ramp from its schematic (50 uA
+for each ramp output and 10 uA for each of IBIAS, the p-mirror reference, the
+two cascode bias lines and IBOUT), then adds the comparator's 150 uA and 60 uA
+for the delay stage, the phases, the bootstrap and the output drivers.
+
+Mismatch run
+------------
+
+The budget's current-ratio sigma of each mirror chain is held against the
+bench benches/currents.sp, which measures both ramp currents of the extracted
+vtc_ramp with OUTP at 1.1 V and OUTN at 1.9 V and IBIAS from an ideal 10 uA
+source. ``signoff run`` runs it on 30 seeds at tt for rows ramp_source_gain_mc
+and ramp_sink_gain_mc, and ``make test`` then fails if either sigma lies more
+than 30 % from the budget's.
+
+=========================  ========  ===========================  ============================
+Chain                      Budget    ``signoff run``, 30 seeds    ``signoff sim``, 300 seeds
+=========================  ========  ===========================  ============================
+OUTP / IBIAS (p chain)     0.356 %   0.447 %                      0.386 %
+OUTN / IBIAS (n chain)     0.183 %   0.201 %                      0.184 %
+OUTP against OUTN          0.323 %   0.394 %                      0.347 %
+=========================  ========  ===========================  ============================
+
+The 300-seed column comes from
+``signoff sim signoff/vtc.toml currents --samples 300``, which is not part of
+CI. The 30 fixed seeds of CI read the p chain 20 % above the budget, and the
+300 seeds 8 % above it, so most of that spread is the sampling error of a
+30-seed sigma (about 13 %).
+
+Limits of the budget
+--------------------
+
+- The effective overdrive is taken at tt for every corner.
+- Equation 4.16 counts the output device of each half. The mirror stages behind
+  it add noise until the gate lines are filtered. The ramp's design review
+  (case D1) measured 225 uV on the p half and 203 uV on the n half over a
+  42 ns ramp without filter capacitors, still below the 282 uV bound.
+- The kit's cap_mim_m3_1 model is a linear capacitor, so no line covers the
+  voltage coefficient of C_H.
+- The comparator, the delay stage and the phases are targets until their cells
+  are drawn. D is assumed to follow C / I exactly.

@@ -1,0 +1,26 @@
+"""Bench runs on stand-in cells"""
+
+import re
+import shutil
+import subprocess
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def run_bench(tmp_path, bench, cell, vdd=3.3):
+    """Run a bench deck on a stand-in cell and return ngspice's result and the printed figures."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    title, body = bench.read_text().split("\n", 1)
+    deck = tmp_path / bench.name
+    deck.write_text(f"{title}\n.param vdd={vdd}\n{cell}\n{body}")
+
+    print(f"running {bench.name} in {tmp_path}")
+    result = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    print(figures)
+    return result, figures

@@ -1,0 +1,501 @@
+"""Sizing budget tests"""
+
+import copy
+import dataclasses
+import math
+import os
+import re
+import shutil
+import statistics
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from vtc import budget
+from vtc.budget import Budget, BudgetError, Design, Line
+
+
+@pytest.fixture(scope="module")
+def inputs():
+    return budget.read_spec(), budget.read_kit(), budget.read_mirrors()
+
+
+def lines_of(spec, kit, mirrors, design=None):
+    return {line.quantity: line for line in Budget(spec, kit, mirrors, design).lines()}
+
+
+# Thesis worked numbers
+
+def test_ktc_bound_of_the_thesis():
+    # 10 bits on a 0.5 V half at 300 K (Voltage-to-Time Converter thesis, section 5.1.1)
+    value = budget.ktc_capacitance(10, 0.5, 300)
+    print(f"kT/C bound {value * 1e15:.1f} fF")
+    assert value == pytest.approx(208e-15, rel=0.01)
+
+
+def test_settling_bound_of_the_thesis():
+    # 12 bits in 500 ps on 277 fF (section 5.1.2)
+    value = budget.settling_resistance(500e-12, 12, 277e-15)
+    print(f"settling bound {value:.1f} ohm")
+    assert value == pytest.approx(200, rel=0.01)
+
+
+def test_ramp_noise_bits_of_the_thesis():
+    # 514.2 uS, 2.7 ns, 277 fF and 0.5 V (section 5.4.1)
+    value = budget.ramp_noise_bits(0.5, 277e-15, 514.2e-6, 2.7e-9, 300, 2 / 3)
+    print(f"ramp noise limit {value:.3f} bits")
+    assert value == pytest.approx(8.84, rel=0.01)
+
+
+def test_sfdr_of_the_thesis():
+    # 58 uA, 2 Mohm, 28.8 dB of loop gain and 0.5 V (section 5.4.1)
+    value = budget.thesis_sfdr(58e-6, 2e6, 28.8, 0.5)
+    print(f"SFDR estimate {value:.2f} dB")
+    assert value == pytest.approx(82, rel=0.01)
+
+
+def test_sine_hd2_is_half_the_peak_ratio():
+    # The thesis's ratio is taken at the peak; a sine's second harmonic is 6 dB lower
+    hd2 = budget.ramp_hd2(0.5, 58e-6, 2e6)
+    assert hd2 == pytest.approx(-budget.thesis_sfdr(58e-6, 2e6, 0, 0.5) - 20 * math.log10(2), abs=1e-9)
+
+
+def test_hd2_at_the_row_floor():
+    # 0.5 V / (4 x 50 uA x 8 Mohm) = 1 / 3200
+    assert budget.ramp_hd2(0.5, 50e-6, 8e6) == pytest.approx(20 * math.log10(1 / 3200), abs=1e-9)
+
+
+def test_jitter_against_hand_calculation():
+    # 2 pi x 10 MHz x 1 ps = 6.283e-5, so 84.04 dB
+    assert budget.jitter_snr(10e6, 1e-12) == pytest.approx(84.04, abs=0.01)
+    assert budget.jitter_for_snr(10e6, 84.04) == pytest.approx(1e-12, rel=1e-3)
+
+
+def test_ramp_noise_against_hand_calculation():
+    # 2 kT gamma gm t / C^2 at 300 K, 2/3, 250 uS, 50 ns and 2.1 pF is 1.565e-8 V^2
+    value = budget.ramp_noise(250e-6, 50e-9, 2.1e-12, 300, 2 / 3)
+    assert value == pytest.approx(math.sqrt(2 * 1.380649e-23 * 300 * 2 / 3 * 250e-6 * 50e-9) / 2.1e-12, rel=1e-9)
+    assert value == pytest.approx(125.1e-6, rel=0.01)
+
+
+# The design as drawn
+
+def test_every_line_holds(inputs):
+    lines = Budget(*inputs).lines()
+    print(*budget.table(lines), sep="\n")
+    assert all(line.holds for line in lines)
+    assert all(line.margin is not None for line in lines if not line.part)
+
+
+def test_command_prints_the_table(capsys):
+    assert budget.main([]) == 0
+    output = capsys.readouterr().out
+    print(output)
+    assert "supply current" in output
+    assert output.strip().endswith("lines hold")
+
+
+def test_kit_coefficients(inputs):
+    _, kit, _ = inputs
+    print(kit)
+    assert kit.vth_coefficient == {"nfet": pytest.approx(8.2e-3), "pfet": pytest.approx(12e-3)}
+    assert kit.mim_mismatch == pytest.approx(4.7e-3)
+    assert kit.mim_area["high"] > kit.mim_area["nom"] > kit.mim_area["low"]
+    assert kit.mim_edge["high"] > kit.mim_edge["nom"] > kit.mim_edge["low"]
+
+
+def test_ramp_branches_from_the_schematic(inputs):
+    plan = Budget(*inputs)
+    assert plan.source_current == pytest.approx(50e-6)
+    assert plan.sink_current == pytest.approx(50e-6)
+    assert plan.branch_current("nfet", "nb") == pytest.approx(10e-6)
+    assert plan.group("pfet", "ps").area == pytest.approx(5 * 4 * 9 * 12)
+
+
+def test_stage_sigma_against_hand_calculation(inputs):
+    # nr to ns: 2/0.492 V x 8.2 mV um x sqrt(1/400 + 1/2000) um^-1
+    plan = Budget(*inputs)
+    expected = 2 / 0.492 * 8.2e-3 * math.sqrt(1 / 400 + 1 / 2000)
+    assert plan.stage_sigma("nfet", "nr", "ns") == pytest.approx(expected, rel=1e-6)
+    assert plan.chain_sigma(plan.design.sink_chain) == pytest.approx(expected, rel=1e-6)
+
+
+def test_shared_reference_cancels(inputs):
+    plan = Budget(*inputs)
+    p_only = math.hypot(2 / 0.492 * 8.2e-3 / math.sqrt(400), plan.stage_sigma("pfet", "pr", "ps"))
+    expected = math.hypot(p_only, 2 / 0.492 * 8.2e-3 / math.sqrt(2000))
+    assert plan.current_match_sigma() == pytest.approx(expected, rel=1e-6)
+
+
+# Just past each bound
+
+def spec_with(spec, row, key, value):
+    changed = copy.deepcopy(spec)
+    unit = changed.rows[row].get("unit", "")
+    changed.rows[row][key] = value / budget.UNITS[unit]
+    return changed
+
+
+def nudged(line, past):
+    """A bound a thousandth past the line's value, or a thousandth inside it."""
+    step = 1e-3 * abs(line.value)
+    inside = line.value + step if line.sense == "max" else line.value - step
+    outside = line.value - step if line.sense == "max" else line.value + step
+    return outside if past else inside
+
+
+SPEC_BOUNDS = [
+    ("time range C_H x 1 V / I_R", "time_range", "min"),
+    ("SFDR of the distortion lines", "sfdr", "min"),
+    ("slope mismatch sigma", "slope_mismatch_sigma", "max"),
+    ("p chain current ratio sigma", "slope_mismatch_sigma", "max"),
+    ("n chain current ratio sigma", "slope_mismatch_sigma", "max"),
+    ("source against sink sigma", "slope_mismatch_sigma", "max"),
+    ("C_H against C_H sigma", "slope_mismatch_sigma", "max"),
+    ("systematic plus three sigma", "slope_mismatch", "max"),
+    ("comparator offset sigma", "comparator_offset", "max"),
+    ("supply current", "supply_current", "max"),
+]
+
+
+@pytest.mark.parametrize("quantity, row, key", SPEC_BOUNDS)
+@pytest.mark.parametrize("past", [True, False])
+def test_specification_bound(inputs, quantity, row, key, past):
+    spec, kit, mirrors = inputs
+    line = lines_of(spec, kit, mirrors)[quantity]
+    changed = lines_of(spec_with(spec, row, key, nudged(line, past)), kit, mirrors)[quantity]
+    print(*changed.cells())
+    assert changed.holds != past
+
+
+def design_past(inputs, quantity, knob, past):
+    """Scale one design input until the line sits a thousandth past or inside its bound."""
+    spec, kit, mirrors = inputs
+    start = getattr(Design(), knob)
+    low, high = 1e-3, 1e3
+
+    def margin(factor):
+        line = lines_of(spec, kit, mirrors, dataclasses.replace(Design(), **{knob: start * factor}))[quantity]
+        return line.margin / abs(line.bound)
+
+    # Bisect on the scale factor for a margin of -0.1 % or +0.1 %
+    aim = -1e-3 if past else 1e-3
+    rising = margin(high) > margin(low)
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if (margin(middle) > aim) == rising:
+            high = middle
+        else:
+            low = middle
+    line = lines_of(spec, kit, mirrors, dataclasses.replace(Design(), **{knob: start * math.sqrt(low * high)}))
+    return line[quantity]
+
+
+DESIGN_BOUNDS = [
+    ("C_H against kT/C, 10 bits on a 1 V pp half", "half_swing"),
+    ("track-mode R, 12-bit settling", "reference_switch"),
+    ("CLK jitter at 4.84 MHz for SNDR", "clock_jitter"),
+    ("ramp noise, p half, longest ramp", "gamma"),
+    ("ramp noise, n half, longest ramp", "gamma"),
+    ("longest conversion in its window", "comparator_delay"),
+    ("track phase", "delay_tt"),
+    ("HD2 at the rout row floor", "amplitude"),
+    ("comparator offset sigma", "pair_area"),
+    ("supply current", "comparator_current"),
+]
+
+
+@pytest.mark.parametrize("quantity, knob", DESIGN_BOUNDS)
+@pytest.mark.parametrize("past", [True, False])
+def test_design_bound(inputs, quantity, knob, past):
+    line = design_past(inputs, quantity, knob, past)
+    print(*line.cells())
+    assert line.margin / abs(line.bound) == pytest.approx(-1e-3 if past else 1e-3, abs=2e-4)
+    assert line.holds != past
+
+
+def test_rout_just_below_the_hd2_line(inputs):
+    # 0.5 V / (4 x 50 uA x R) = -70 dB at R = 7.906 Mohm
+    spec, kit, mirrors = inputs
+    for resistance, holds in ((7.90, False), (7.92, True)):
+        changed = spec_with(spec, "ramp_sink_rout", "min", resistance * 1e6)
+        line = lines_of(changed, kit, mirrors)["HD2 at the rout row floor"]
+        print(*line.cells())
+        assert line.holds == holds
+
+
+@pytest.mark.parametrize("widening, holds", [(1.01001, False), (1.00999, True)])
+def test_source_mirror_just_past_the_drawn_ratio_bound(inputs, widening, holds):
+    spec, kit, mirrors = inputs
+    changed = copy.deepcopy(mirrors)
+    changed[("pfet", "ps")].devices = [(width * widening, length) for width, length in changed[("pfet", "ps")].devices]
+    line = lines_of(spec, kit, changed)["drawn slope ratio error"]
+    print(*line.cells())
+    assert line.holds == holds
+
+
+def test_widened_source_unit_breaks_the_drawn_ratio(inputs):
+    # One of the five output units 25 % wider moves the ratio by 5 %
+    spec, kit, mirrors = inputs
+    changed = copy.deepcopy(mirrors)
+    devices = changed[("pfet", "ps")].devices
+    for index in range(4):
+        devices[index] = (devices[index][0] * 1.25, devices[index][1])
+    line = lines_of(spec, kit, changed)["drawn slope ratio error"]
+    print(*line.cells())
+    assert line.value == pytest.approx(5.0, rel=1e-6)
+    assert not line.holds
+
+
+# Worst of several corners
+
+def test_worst_keeps_the_least_margin_in_either_order():
+    small = Line("a", 9.0, 10.0, "max", "")
+    large = Line("a", 5.0, 10.0, "max", "")
+    assert budget.worst([small, large]) is small
+    assert budget.worst([large, small]) is small
+    low = Line("b", 31.0, 30.0, "min", "")
+    high = Line("b", 40.0, 30.0, "min", "")
+    assert budget.worst([low, high]) is low
+    assert budget.worst([high, low]) is low
+
+
+def test_corner_order_does_not_change_the_worst(inputs):
+    spec, kit, mirrors = inputs
+    reversed_spec = copy.deepcopy(spec)
+    reversed_spec.corners.reverse()
+    forward = lines_of(spec, kit, mirrors)
+    backward = lines_of(reversed_spec, kit, mirrors)
+    for quantity, line in forward.items():
+        assert backward[quantity].value == pytest.approx(line.value, rel=1e-12), quantity
+        assert backward[quantity].bound == line.bound or backward[quantity].bound == pytest.approx(line.bound)
+    assert forward["time range C_H x 1 V / I_R"].where == "ff"
+    assert forward["longest conversion in its window"].where in ("ss", "ss_cold")
+
+
+# Missing and garbled inputs
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(BudgetError, match="is missing"):
+        budget.read_spec(tmp_path / "nothing.toml")
+    assert budget.main(["--limits", str(tmp_path / "nothing.toml")]) == 2
+
+
+def test_garbled_limits_file_fails(tmp_path):
+    path = tmp_path / "vtc.limits.toml"
+    path.write_text(budget.LIMITS.read_text().replace('name = "tt"', 'name = "tt'))
+    with pytest.raises(BudgetError, match="cannot be read"):
+        budget.read_spec(path)
+    assert budget.main(["--limits", str(path)]) == 2
+
+
+def test_limit_that_is_not_a_number_fails(tmp_path):
+    path = tmp_path / "vtc.limits.toml"
+    path.write_text(budget.LIMITS.read_text().replace("max = 400", 'max = "400"'))
+    assert budget.main(["--limits", str(path)]) == 2
+
+
+def test_row_without_a_limit_fails(tmp_path):
+    path = tmp_path / "vtc.limits.toml"
+    text = budget.LIMITS.read_text()
+    path.write_text(text.replace('figure = "linearity.time_range_ns"\nmin = 30', 'figure = "linearity.time_range_ns"'))
+    assert path.read_text() != text
+    assert budget.main(["--limits", str(path)]) == 2
+
+
+def test_empty_limits_file_fails(tmp_path):
+    path = tmp_path / "vtc.limits.toml"
+    path.write_text("")
+    with pytest.raises(BudgetError, match="no corners or no rows"):
+        budget.read_spec(path)
+
+
+def test_kit_without_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(BudgetError, match="PDK_ROOT"):
+        budget.read_kit()
+
+
+def test_wrong_kit_folder_fails(tmp_path):
+    with pytest.raises(BudgetError, match="is missing"):
+        budget.read_kit(tmp_path / "nokit")
+
+
+def test_kit_file_without_the_coefficient_fails(tmp_path):
+    folder = tmp_path / budget.MODELS
+    folder.mkdir(parents=True)
+    (folder / "models_global.spice").write_text(".param\n+ sw_mm_cmim = 4.7e-3\n")
+    with pytest.raises(BudgetError, match="sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5"):
+        budget.read_kit(tmp_path)
+
+
+def test_garbled_schematic_fails(tmp_path):
+    path = tmp_path / "vtc_ramp.spice"
+    path.write_text(budget.SCHEMATIC.read_text().replace("w=5 l=20", "w=5", 1))
+    with pytest.raises(BudgetError, match="no w and l"):
+        budget.read_mirrors(path)
+    assert budget.main(["--schematic", str(path)]) == 2
+
+
+def test_schematic_without_a_mirror_group_fails(tmp_path, inputs):
+    spec, kit, _ = inputs
+    path = tmp_path / "vtc_ramp.spice"
+    lines = [line for line in budget.SCHEMATIC.read_text().splitlines() if not line.startswith("XMNB")]
+    path.write_text("\n".join(lines))
+    with pytest.raises(BudgetError, match="no nfet mirror devices on nb"):
+        Budget(spec, kit, budget.read_mirrors(path)).lines()
+
+
+# Budget against the mismatch run
+
+def samples(mean, relative_sigma, count=30):
+    """Values with exactly the given mean and relative sample sigma."""
+    raw = [math.sin(1.7 * index + 0.3) for index in range(count)]
+    centre, spread = statistics.fmean(raw), statistics.stdev(raw)
+    return [(f"tt sample {index + 1}", mean * (1 + relative_sigma * (value - centre) / spread))
+            for index, value in enumerate(raw)]
+
+
+def figures_for(plan, source_factor, sink_factor):
+    return {
+        "ramp_source_gain_mc": samples(5.0, plan.chain_sigma(plan.design.source_chain) * source_factor),
+        "ramp_sink_gain_mc": samples(5.0, plan.chain_sigma(plan.design.sink_chain) * sink_factor),
+        "ramp_source_rout": [("tt", 139.0), ("ss", 62.0)],
+        "ramp_sink_rout": [("tt", 83.0), ("ff", 95.0)],
+    }
+
+
+@pytest.mark.parametrize("factor, holds", [
+    (1 / 1.299, True),   # budget 29.9 % above the run
+    (1 / 1.301, False),  # budget 30.1 % above the run
+    (1 / 0.701, True),   # budget 29.9 % below the run
+    (1 / 0.699, False),  # budget 30.1 % below the run
+])
+def test_agreement_just_inside_and_past(inputs, factor, holds):
+    plan = Budget(*inputs)
+    for source_factor, sink_factor in ((factor, 1.0), (1.0, factor)):
+        lines = budget.compare_lines(plan, figures_for(plan, source_factor, sink_factor))
+        for line in lines:
+            print(*line.cells())
+        changed = lines[0] if source_factor != 1.0 else lines[1]
+        other = lines[1] if source_factor != 1.0 else lines[0]
+        assert changed.holds == holds
+        assert other.holds
+
+
+def test_least_extracted_rout_is_kept(inputs):
+    plan = Budget(*inputs)
+    for order in (1, -1):
+        figures = figures_for(plan, 1.0, 1.0)
+        figures["ramp_source_rout"] = figures["ramp_source_rout"][::order]
+        line = budget.measured_lines(plan, figures)[0]
+        assert "62" in line.source and "ss" in line.where
+        assert line.value == pytest.approx(budget.ramp_hd2(0.5, 50e-6, 62e6))
+
+
+def test_too_few_samples_fail(inputs):
+    plan = Budget(*inputs)
+    figures = figures_for(plan, 1.0, 1.0)
+    figures["ramp_sink_gain_mc"] = figures["ramp_sink_gain_mc"][:29]
+    with pytest.raises(BudgetError, match="29 mismatch samples"):
+        budget.compare_lines(plan, figures)
+
+
+def test_missing_figures_fail(inputs, tmp_path):
+    plan = Budget(*inputs)
+    figures = figures_for(plan, 1.0, 1.0)
+    del figures["ramp_sink_rout"]
+    with pytest.raises(BudgetError, match="no ramp_sink_rout"):
+        budget.measured_lines(plan, figures)
+    with pytest.raises(BudgetError, match="is missing"):
+        budget.read_figures(tmp_path / "values.csv")
+    assert budget.main(["--figures", str(tmp_path / "values.csv")]) == 2
+
+
+def test_garbled_figures_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nramp_source_gain_mc,tt sample 1,five,,layout\n")
+    with pytest.raises(BudgetError, match="has no number"):
+        budget.read_figures(path)
+    path.write_text("name;value\n")
+    with pytest.raises(BudgetError, match="no row, where and value"):
+        budget.read_figures(path)
+
+
+def test_figures_file_round_trip(inputs, tmp_path):
+    plan = Budget(*inputs)
+    figures = figures_for(plan, 1.1, 0.9)
+    path = tmp_path / "values.csv"
+    rows = ["row,where,value,unit,netlist"]
+    rows += [f"{row},{where},{value!r},,layout" for row, entries in figures.items() for where, value in entries]
+    path.write_text("\n".join(rows) + "\n")
+    assert budget.read_figures(path) == figures
+    assert budget.main(["--figures", str(path)]) == 0
+
+
+# Second simulations of the budget's inputs
+
+def run_deck(tmp_path, deck):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    (tmp_path / "deck.sp").write_text(deck)
+    print(f"running ngspice in {tmp_path}")
+    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    print(figures)
+    return figures
+
+
+@pytest.mark.parametrize("cap", ["nom", "high", "low"])
+def test_unit_capacitance_against_the_kit_model(inputs, tmp_path, cap):
+    _, kit, _ = inputs
+    folder = Path(os.environ["PDK_ROOT"]) / budget.MODELS
+    side = Design().unit_side
+    deck = f"""* MIM unit at cap {cap}
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include {folder}/parameters_fet_tt.spice
+.include {folder}/parameters_res_nom.spice
+.include {folder}/parameters_cap_{cap}.spice
+.include {folder}/models_global.spice
+.include {folder}/models_capacitors.spice
+Vin top 0 dc 0 ac 1
+X1 top 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+.control
+ac lin 1 1meg 1meg
+let unit_ff = imag(-i(vin))/(2*pi*1e6)*1e15
+print unit_ff
+.endc
+.end
+"""
+    figures = run_deck(tmp_path, deck)
+    assert figures["unit_ff"] == pytest.approx(kit.unit_capacitance(side, cap) * 1e15, rel=1e-3)
+
+
+def test_effective_overdrive_against_the_operating_point(tmp_path):
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    deck = f"""* vtc_ramp operating point at tt
+.lib {library} tt
+.include {budget.SCHEMATIC}
+Vdd VDD 0 3.3
+Ib VDD ibias 10u
+Vp outp 0 1.1
+Vn outn 0 1.9
+Vb ibout 0 1.8
+X1 VDD 0 ibias outp outn ibout vtc_ramp
+.control
+op
+let n_overdrive = 2*@m.x1.xmnr1.msky130_fd_pr__nfet_g5v0d10v5[id]/@m.x1.xmnr1.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let p_overdrive = 2*@m.x1.xmpr1.msky130_fd_pr__pfet_g5v0d10v5[id]/@m.x1.xmpr1.msky130_fd_pr__pfet_g5v0d10v5[gm]
+print n_overdrive p_overdrive
+.endc
+.end
+"""
+    figures = run_deck(tmp_path, deck)
+    overdrive = Design().effective_overdrive
+    assert abs(figures["n_overdrive"]) == pytest.approx(overdrive["nfet"], rel=0.01)
+    assert abs(figures["p_overdrive"]) == pytest.approx(overdrive["pfet"], rel=0.01)

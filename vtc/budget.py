@@ -1,0 +1,742 @@
+"""Converter sizing budget"""
+
+import argparse
+import csv
+import math
+import os
+import re
+import statistics
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "vtc.limits.toml"
+CONFIG = ROOT / "signoff" / "vtc.toml"
+SCHEMATIC = ROOT / "cells" / "vtc_ramp.spice"
+MODELS = Path("sky130A") / "libs.tech" / "combined" / "continuous"
+
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
+
+# Spread of a 30-seed sigma allowed against the budget's
+MONTE_CARLO_AGREEMENT = 0.30
+
+MODEL_NAMES = {
+    "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
+}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# Units of the specification's rows, in SI; percent and dB stay as they are
+UNITS = {"": 1.0, "%": 1.0, "dB": 1.0, "LSB": 1.0, "ns": 1e-9, "mV": 1e-3, "uA": 1e-6, "Mohm": 1e6, "MS/s": 1e6}
+
+
+class BudgetError(Exception):
+    """An input of the budget is missing or cannot be read."""
+
+
+# Voltage-to-Time Converter thesis, chapter 4
+
+def ktc_capacitance(bits, full_scale, temperature):
+    """Least sampling capacitance whose kT/C stays under the quantisation noise (equation 4.3)."""
+    return 12 * 2 ** (2 * bits) * BOLTZMANN * temperature / full_scale**2
+
+
+def settling_resistance(time, bits, capacitance):
+    """Greatest track-mode resistance that settles to half an LSB in the given time (equation 4.8)."""
+    return time / (math.log(2 ** (bits + 1)) * capacitance)
+
+
+def jitter_snr(frequency, jitter):
+    """Jitter-limited SNR in dB of a full-scale sine (equation 4.5)."""
+    return -20 * math.log10(2 * math.pi * frequency * jitter)
+
+
+def jitter_for_snr(frequency, snr):
+    """Greatest rms jitter that keeps the given SNR (equation 4.5 solved for the jitter)."""
+    return 10 ** (-snr / 20) / (2 * math.pi * frequency)
+
+
+def ramp_noise(transconductance, time, capacitance, temperature, gamma):
+    """Rms noise voltage that a current source integrates on its capacitor (equation 4.16)."""
+    return math.sqrt(2 * BOLTZMANN * temperature * gamma * transconductance * time) / capacitance
+
+
+def ramp_noise_bits(full_scale, capacitance, transconductance, time, temperature, gamma):
+    """Resolution whose quantisation noise equals the ramp noise (equation 4.17)."""
+    ratio = (full_scale * capacitance) ** 2 / (24 * BOLTZMANN * temperature * gamma * transconductance * time)
+    return 0.5 * math.log2(ratio)
+
+
+def quantisation_noise(full_scale, bits):
+    """Rms quantisation noise of an ideal converter (equation 4.2)."""
+    return full_scale / 2**bits / math.sqrt(12)
+
+
+def thesis_sfdr(current, resistance, gain, amplitude):
+    """SFDR estimate in dB from the ramp's output resistance (equation 5.16)."""
+    return 20 * math.log10(2 * current * resistance * 10 ** (gain / 20) / amplitude)
+
+
+def ramp_hd2(amplitude, current, resistance):
+    """Second harmonic in dBc of a ramp whose current falls with voltage as 1/R."""
+    # A sine of peak A through the quadratic term of equation 4.13 gives half its
+    # peak ratio A/(2 I R) at twice the frequency
+    return 20 * math.log10(amplitude / (4 * current * resistance))
+
+
+# Specification
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "nom"
+    cap: str = "nom"
+
+    @property
+    def kelvin(self):
+        return self.temp + ZERO_CELSIUS
+
+
+@dataclass
+class Spec:
+    corners: list
+    rows: dict
+
+    def bound(self, name, key):
+        """A row's min or max, in SI units (percent and dB as written)."""
+        row = self.rows.get(name)
+        if row is None or key not in row:
+            raise BudgetError(f"the specification has no {key} for row {name}")
+        value = row[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise BudgetError(f"row {name} has a {key} that is not a number: {value!r}")
+        unit = row.get("unit", "")
+        if unit not in UNITS:
+            raise BudgetError(f"row {name} has the unknown unit {unit!r}")
+        return float(value) * UNITS[unit]
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError as error:
+        raise BudgetError(f"{path} is missing") from error
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise BudgetError(f"{path} cannot be read: {error}") from error
+
+
+def read_corners(table, path):
+    corners = []
+    for entry in table.get("corner", []):
+        try:
+            corners.append(Corner(
+                name=str(entry["name"]),
+                process=str(entry["process"]),
+                vdd=float(entry["vdd"]),
+                temp=float(entry["temp"]),
+                res=str(entry.get("res", "nom")),
+                cap=str(entry.get("cap", "nom")),
+            ))
+        except (KeyError, TypeError, ValueError) as error:
+            raise BudgetError(f"{path} has a corner that cannot be read: {entry!r}") from error
+    return corners
+
+
+def read_spec(limits=LIMITS, config=CONFIG):
+    """Read the locked specification and the project's own corners and rows."""
+    locked = read_toml(limits)
+    rows = {}
+    for entry in locked.get("spec", []):
+        if "name" not in entry:
+            raise BudgetError(f"{limits} has a row without a name")
+        rows[entry["name"]] = entry
+    corners = read_corners(locked, limits)
+    if not corners or not rows:
+        raise BudgetError(f"{limits} has no corners or no rows")
+
+    # Own corners and rows add to the locked ones and never replace them
+    if config is not None:
+        own = read_toml(config)
+        corners += read_corners(own, config)
+        for entry in own.get("spec", []):
+            if entry.get("name") in rows:
+                raise BudgetError(f"{config} repeats the locked row {entry['name']}")
+            if "name" in entry:
+                rows[entry["name"]] = entry
+
+    for corner in corners:
+        if corner.cap not in ("nom", "high", "low"):
+            raise BudgetError(f"corner {corner.name} has an unknown cap {corner.cap!r}")
+    return Spec(corners, rows)
+
+
+# Kit
+
+@dataclass
+class Kit:
+    vth_coefficient: dict
+    mim_mismatch: float
+    mim_area: dict
+    mim_edge: dict
+
+    def unit_capacitance(self, side, cap):
+        """Capacitance of a square cap_mim_m3_1 unit, area and edge together."""
+        drawn = side + self.mim_edge[cap]
+        return self.mim_area[cap] * drawn**2
+
+
+def model_parameter(text, name, path):
+    match = re.search(rf"^\s*(?:\.param\s+|\+\s*){re.escape(name)}\s*=\s*({NUMBER})\s*(?:;|$)", text, re.M)
+    if not match:
+        raise BudgetError(f"{path} has no number for {name}")
+    return float(match[1])
+
+
+def corner_parameter(text, name, path):
+    # The kit writes corner values as {nominal+corner_factor*shift}, and signoff
+    # runs every corner with corner_factor=1
+    pattern = rf"^\.param\s+{re.escape(name)}\s*=\s*\{{\s*({NUMBER})\s*\+\s*corner_factor\s*\*\s*({NUMBER})\s*\}}"
+    match = re.search(pattern, text, re.M)
+    if not match:
+        raise BudgetError(f"{path} has no corner value for {name}")
+    return float(match[1]) + float(match[2])
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError as error:
+        raise BudgetError(f"{path} is missing") from error
+
+
+def read_kit(pdk_root=None):
+    """Read the mismatch and MIM coefficients from the kit's continuous models."""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BudgetError("PDK_ROOT is not set")
+    folder = Path(pdk_root) / MODELS
+
+    path = folder / "models_global.spice"
+    text = read_text(path)
+    vth = {kind: model_parameter(text, f"sw_mm_vth0_{model}", path) for kind, model in MODEL_NAMES.items()}
+    mim_mismatch = model_parameter(text, "sw_mm_cmim", path)
+
+    area, edge = {}, {}
+    for cap in ("nom", "high", "low"):
+        path = folder / f"parameters_cap_{cap}.spice"
+        text = read_text(path)
+        area[cap] = corner_parameter(text, "sw_cap_mim_ca", path)
+        edge[cap] = corner_parameter(text, "sw_cap_mim_dw", path) * 1e6
+    return Kit(vth, mim_mismatch, area, edge)
+
+
+# Drawn ramp mirrors
+
+@dataclass
+class Group:
+    kind: str
+    drain: str
+    devices: list = field(default_factory=list)
+
+    @property
+    def area(self):
+        return sum(width * length for width, length in self.devices)
+
+    @property
+    def strength(self):
+        return sum(width / length for width, length in self.devices)
+
+
+def read_mirrors(path=SCHEMATIC):
+    """Collect the mirror devices of each drain net of the vtc_ramp schematic."""
+    text = read_text(path)
+    kinds = {model: kind for kind, model in MODEL_NAMES.items()}
+    mirror_gates = {"nfet": ("IBIAS", "VSS"), "pfet": ("pgate", "VDD")}
+    groups = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        if len(words) < 6 or words[5] not in kinds:
+            raise BudgetError(f"{path}:{number} is not a kit device line: {line.strip()}")
+        _, drain, gate, source, _, model = words[:6]
+        sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        try:
+            width, length = float(sizes["w"]), float(sizes["l"])
+        except (KeyError, ValueError) as error:
+            raise BudgetError(f"{path}:{number} has no w and l: {line.strip()}") from error
+        kind = kinds[model]
+        if (gate, source) != mirror_gates[kind] or drain == gate:
+            continue
+        groups.setdefault((kind, drain), Group(kind, drain)).devices.append((width, length))
+    return groups
+
+
+# Design inputs
+
+@dataclass
+class Design:
+    bits: int = 10
+    # Voltage-to-Time Converter thesis, section 5.1.2: settle two bits finer
+    settling_bits: int = 12
+    half_swing: float = 1.0
+    amplitude: float = 0.5
+    pedestal: float = 1.4
+    ibias: float = 10e-6
+
+    # Hold capacitor of each half
+    unit_side: float = 9.6
+    units: int = 11
+
+    # Timing from CLK rising, and the parts of a conversion
+    sample: float = 50e-9
+    start: float = 57e-9
+    delay_tt: float = 30e-9
+    loading: float = 2.5e-9
+    comparator_delay: float = 10.5e-9
+    track_floor: float = 15e-9
+
+    # Track-mode path, source to reference
+    source_resistance: float = 50.0
+    input_switch: float = 100.0
+    reference_switch: float = 100.0
+
+    # FFT bench tone and the jitter that the datasheet allows on CLK
+    fft_cycles: int = 31
+    fft_points: int = 64
+    clock_jitter: float = 10e-12
+
+    # 2 I_D / g_m of the mirror devices in the operating point of
+    # cells/vtc_ramp.spice at tt, 10 uA a unit
+    effective_overdrive: dict = field(default_factory=lambda: {"nfet": 0.492, "pfet": 0.474})
+    gamma: float = 2 / 3
+
+    # Comparator targets until vtc_comparator is drawn
+    comparator_noise: float = 200e-6
+    pair_kind: str = "nfet"
+    pair_area: float = 100.0
+    load_kind: str = "pfet"
+    load_area: float = 100.0
+    load_gm_ratio: float = 0.5
+    comparator_current: float = 150e-6
+
+    # Other blocks' mean current and the error budget's distortion lines
+    phases_current: float = 60e-6
+    coupling_hd2: float = -70.0
+    hd2_line: float = -70.0
+
+    # Mirror chains from IBIAS to each ramp output, as (kind, reference, output)
+    source_chain: tuple = (("nfet", "nr", "np"), ("pfet", "pr", "ps"))
+    sink_chain: tuple = (("nfet", "nr", "ns"),)
+    p_reference: tuple = ("nfet", "np")
+
+    # Branches drawn from VDD, each a mirror group of vtc_ramp
+    branches: tuple = (
+        ("ramp source, OUTP", ("pfet", "ps")),
+        ("ramp sink, OUTN", ("nfet", "ns")),
+        ("IBIAS reference", ("nfet", "nr")),
+        ("p mirror reference", ("nfet", "np")),
+        ("p cascode bias", ("nfet", "nc")),
+        ("n cascode bias", ("pfet", "pn")),
+        ("IBOUT, vtc_bias reference", ("nfet", "nb")),
+    )
+
+
+# Budget lines
+
+@dataclass
+class Line:
+    quantity: str
+    value: float
+    bound: float
+    sense: str
+    unit: str
+    scale: float = 1.0
+    where: str = ""
+    source: str = ""
+
+    @property
+    def part(self):
+        return self.bound is None
+
+    @property
+    def margin(self):
+        if self.part:
+            return None
+        return self.bound - self.value if self.sense == "max" else self.value - self.bound
+
+    @property
+    def holds(self):
+        return self.part or self.margin >= 0
+
+    def cells(self):
+        def number(value):
+            return f"{value / self.scale:.4g} {self.unit}".strip()
+
+        if self.part:
+            return [self.quantity, self.where, number(self.value), "", "", "part", self.source]
+        relation = "<=" if self.sense == "max" else ">="
+        return [
+            self.quantity,
+            self.where,
+            number(self.value),
+            f"{relation} {number(self.bound)}",
+            number(self.margin),
+            "ok" if self.holds else "FAIL",
+            self.source,
+        ]
+
+
+def part(quantity, value, unit, scale=1.0, where="", source=""):
+    return Line(quantity, value, None, "", unit, scale, where, source)
+
+
+def worst(lines):
+    """Keep the line with the least margin, the first of equals."""
+    return min(lines, key=lambda line: line.margin / abs(line.bound) if line.bound else line.margin)
+
+
+class Budget:
+    def __init__(self, spec, kit, mirrors, design=None):
+        self.spec = spec
+        self.kit = kit
+        self.mirrors = mirrors
+        self.design = design or Design()
+        self.period = 1 / spec.bound("sample_rate", "min")
+
+    def group(self, kind, drain):
+        found = self.mirrors.get((kind, drain))
+        if found is None or not found.devices:
+            raise BudgetError(f"the schematic has no {kind} mirror devices on {drain}")
+        return found
+
+    # Currents
+
+    def gain(self, chain):
+        result = 1.0
+        for kind, reference, output in chain:
+            result *= self.group(kind, output).strength / self.group(kind, reference).strength
+        return result
+
+    def branch_current(self, kind, drain):
+        if kind == "nfet":
+            return self.design.ibias * self.group(kind, drain).strength / self.group("nfet", "nr").strength
+        reference = self.branch_current(*self.design.p_reference)
+        return reference * self.group(kind, drain).strength / self.group("pfet", "pr").strength
+
+    @property
+    def source_current(self):
+        return self.design.ibias * self.gain(self.design.source_chain)
+
+    @property
+    def sink_current(self):
+        return self.design.ibias * self.gain(self.design.sink_chain)
+
+    # Hold capacitor and timing at a corner
+
+    def hold(self, corner):
+        return self.design.units * self.kit.unit_capacitance(self.design.unit_side, corner.cap)
+
+    def delay(self, corner):
+        # The delay stage charges a MIM unit from IBIAS, so D follows C / I
+        nominal = self.kit.unit_capacitance(self.design.unit_side, "nom")
+        return self.design.delay_tt * self.kit.unit_capacitance(self.design.unit_side, corner.cap) / nominal
+
+    def longest_ramp(self, corner, current):
+        return (self.design.half_swing + self.design.pedestal) * self.hold(corner) / (2 * current)
+
+    def transconductance(self, kind, current):
+        return 2 * current / self.design.effective_overdrive[kind]
+
+    # Mismatch
+
+    def stage_sigma(self, kind, reference, output):
+        """Sigma of one mirror stage's current ratio, as a fraction."""
+        coefficient = self.kit.vth_coefficient[kind]
+        gm_over_id = 2 / self.design.effective_overdrive[kind]
+        areas = (self.group(kind, reference).area, self.group(kind, output).area)
+        return gm_over_id * coefficient * math.sqrt(sum(1 / area for area in areas))
+
+    def chain_weights(self, chain):
+        # Each group's threshold error moves the chain's gain by -gm/Id on the
+        # output side and +gm/Id on the reference side
+        weights = {}
+        for kind, reference, output in chain:
+            gm_over_id = 2 / self.design.effective_overdrive[kind]
+            weights[(kind, output)] = weights.get((kind, output), 0) - gm_over_id
+            weights[(kind, reference)] = weights.get((kind, reference), 0) + gm_over_id
+        return weights
+
+    def weighted_sigma(self, weights):
+        variance = 0.0
+        for (kind, drain), weight in weights.items():
+            variance += (weight * self.kit.vth_coefficient[kind]) ** 2 / self.group(kind, drain).area
+        return math.sqrt(variance)
+
+    def chain_sigma(self, chain):
+        return self.weighted_sigma(self.chain_weights(chain))
+
+    def current_match_sigma(self):
+        # The shared reference cancels between the halves
+        weights = self.chain_weights(self.design.source_chain)
+        for key, weight in self.chain_weights(self.design.sink_chain).items():
+            weights[key] = weights.get(key, 0) - weight
+        return self.weighted_sigma({key: weight for key, weight in weights.items() if weight})
+
+    def hold_match_sigma(self):
+        drawn = self.design.unit_side + self.kit.mim_edge["nom"]
+        unit = self.kit.mim_mismatch / drawn
+        return math.sqrt(2) * unit / math.sqrt(self.design.units)
+
+    def slope_sigma(self):
+        return math.hypot(self.current_match_sigma(), self.hold_match_sigma())
+
+    def drawn_slope_error(self):
+        return self.gain(self.design.source_chain) / self.gain(self.design.sink_chain) - 1
+
+    def offset_sigma(self):
+        design = self.design
+        pair = self.kit.vth_coefficient[design.pair_kind] * math.sqrt(2 / design.pair_area)
+        load = self.kit.vth_coefficient[design.load_kind] * math.sqrt(2 / design.load_area) * design.load_gm_ratio
+        return math.hypot(pair, load)
+
+    # Noise and distortion
+
+    def noise_power(self, corner):
+        """Differential noise power of kT/C, ramp and comparator at a corner, in V^2."""
+        design = self.design
+        hold = self.hold(corner)
+        sampled = 2 * BOLTZMANN * corner.kelvin / hold
+        ramp = sum(
+            ramp_noise(self.transconductance(kind, current), self.longest_ramp(corner, current), hold,
+                       corner.kelvin, design.gamma) ** 2
+            for kind, current in (("pfet", self.source_current), ("nfet", self.sink_current))
+        )
+        return sampled + ramp + design.comparator_noise**2
+
+    def rout_floor(self):
+        return min(self.spec.bound("ramp_source_rout", "min"), self.spec.bound("ramp_sink_rout", "min"))
+
+    def ramp_distortion(self, resistance):
+        return ramp_hd2(self.design.amplitude, max(self.source_current, self.sink_current), resistance)
+
+    def distortion_power(self, signal):
+        lines = (self.ramp_distortion(self.rout_floor()), self.design.coupling_hd2)
+        return signal * sum(10 ** (line / 10) for line in lines)
+
+    # Table
+
+    def lines(self):
+        design, spec = self.design, self.spec
+        corners = spec.corners
+        lines = []
+
+        # kT/C
+        lines.append(worst([
+            Line("C_H against kT/C, 10 bits on a 1 V pp half", self.hold(corner),
+                 ktc_capacitance(design.bits, design.half_swing, corner.kelvin), "min", "fF", 1e-15,
+                 corner.name, "eq. 4.3")
+            for corner in corners
+        ]))
+
+        # Track-mode settling
+        resistance = design.source_resistance + design.input_switch + design.reference_switch
+        lines.append(worst([
+            Line(f"track-mode R, {design.settling_bits}-bit settling", resistance,
+                 settling_resistance(design.sample - self.delay(corner), design.settling_bits, self.hold(corner)),
+                 "max", "ohm", 1, corner.name, "eq. 4.8")
+            for corner in corners
+        ]))
+
+        # Jitter against the noise target
+        signal = (2 * design.amplitude) ** 2 / 2
+        target = signal / 10 ** (spec.bound("sndr", "min") / 10)
+        frequency = design.fft_cycles / design.fft_points / self.period
+        jitter_lines = []
+        for corner in corners:
+            left = target - self.noise_power(corner) - self.distortion_power(signal)
+            allowed = jitter_for_snr(frequency, 10 * math.log10(signal / left)) if left > 0 else 0.0
+            jitter_lines.append(Line(f"CLK jitter at {frequency / 1e6:.3g} MHz for SNDR", design.clock_jitter,
+                                     allowed, "max", "ps", 1e-12, corner.name, "eq. 4.5"))
+        lines.append(worst(jitter_lines))
+
+        # Ramp current noise on each half
+        bound = quantisation_noise(design.half_swing, design.bits)
+        for half, kind, current in (("p", "pfet", self.source_current), ("n", "nfet", self.sink_current)):
+            lines.append(worst([
+                Line(f"ramp noise, {half} half, longest ramp",
+                     ramp_noise(self.transconductance(kind, current), self.longest_ramp(corner, current),
+                                self.hold(corner), corner.kelvin, design.gamma),
+                     bound, "max", "uV", 1e-6, corner.name, "eq. 4.16, 4.17")
+                for corner in corners
+            ]))
+
+        # Time range and the conversion window
+        lines.append(worst([
+            Line("time range C_H x 1 V / I_R", self.hold(corner) * 1.0 / max(self.source_current, self.sink_current),
+                 spec.bound("time_range", "min"), "min", "ns", 1e-9, corner.name, "row time_range")
+            for corner in corners
+        ]))
+        current = min(self.source_current, self.sink_current)
+        lines.append(worst([
+            Line("longest conversion in its window",
+                 self.longest_ramp(corner, current) + design.loading + design.comparator_delay,
+                 self.period + self.delay(corner) - design.start, "max", "ns", 1e-9, corner.name,
+                 "window 100 ns + D - START")
+            for corner in corners
+        ]))
+        lines.append(worst([
+            Line("track phase", design.sample - self.delay(corner), design.track_floor, "min", "ns", 1e-9,
+                 corner.name, "floor")
+            for corner in corners
+        ]))
+
+        # Distortion
+        lines.append(Line("HD2 at the rout row floor", self.ramp_distortion(self.rout_floor()), design.hd2_line,
+                          "max", "dBc", 1, "", "A / (4 I_R R)"))
+        lines.append(Line("SFDR of the distortion lines", -10 * math.log10(self.distortion_power(signal) / signal),
+                          spec.bound("sfdr", "min"), "min", "dB", 1, "", "row sfdr"))
+
+        # Slope mismatch stage by stage
+        for label, chain in (("p", self.design.source_chain), ("n", self.design.sink_chain)):
+            for kind, reference, output in chain:
+                lines.append(part(f"  stage {reference} to {output}", 100 * self.stage_sigma(kind, reference, output),
+                                  "%", 1, "mismatch", f"{label} chain"))
+            lines.append(Line(f"{label} chain current ratio sigma", 100 * self.chain_sigma(chain),
+                              spec.bound("slope_mismatch_sigma", "max"), "max", "%", 1, "mismatch",
+                              "sum of stages"))
+        lines.append(Line("source against sink sigma", 100 * self.current_match_sigma(),
+                          spec.bound("slope_mismatch_sigma", "max"), "max", "%", 1, "mismatch", "nr cancels"))
+        lines.append(Line("C_H against C_H sigma", 100 * self.hold_match_sigma(),
+                          spec.bound("slope_mismatch_sigma", "max"), "max", "%", 1, "mismatch", "sw_mm_cmim"))
+        lines.append(Line("slope mismatch sigma", 100 * self.slope_sigma(),
+                          spec.bound("slope_mismatch_sigma", "max"), "max", "%", 1, "mismatch",
+                          "row slope_mismatch_sigma"))
+        lines.append(Line("drawn slope ratio error", 100 * abs(self.drawn_slope_error()),
+                          spec.bound("ramp_current_mismatch", "max"), "max", "%", 1, "", "W/L of the schematic"))
+        systematic = spec.bound("ramp_current_mismatch", "max")
+        lines.append(Line("systematic plus three sigma", systematic + 300 * self.slope_sigma(),
+                          spec.bound("slope_mismatch", "max"), "max", "%", 1, "mismatch", "row slope_mismatch"))
+        lines.append(Line("comparator offset sigma", self.offset_sigma(), spec.bound("comparator_offset", "max"),
+                          "max", "mV", 1e-3, "mismatch", "target sizes"))
+
+        # Current budget
+        total = 0.0
+        for name, (kind, drain) in design.branches:
+            current = self.branch_current(kind, drain)
+            total += current
+            lines.append(part(f"  {name}", current, "uA", 1e-6, "", "vtc_ramp"))
+        for name, current in (("comparator and its bias", design.comparator_current),
+                              ("delay stage, phases, bootstrap, drivers", design.phases_current)):
+            total += current
+            lines.append(part(f"  {name}", current, "uA", 1e-6, "", "target"))
+        lines.append(Line("supply current", total, spec.bound("supply_current", "max"), "max", "uA", 1e-6,
+                          "", "row supply_current"))
+        return lines
+
+
+# Figures of a sign-off run
+
+def read_figures(path):
+    """Read signoff's values.csv into {row: [(where, value), ...]}."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise BudgetError(f"{path} has no row, where and value columns")
+            figures = {}
+            for number, entry in enumerate(reader, 2):
+                try:
+                    value = float(entry["value"])
+                except (TypeError, ValueError) as error:
+                    raise BudgetError(f"{path}:{number} has no number: {entry}") from error
+                figures.setdefault(entry["row"], []).append((entry["where"], value))
+    except FileNotFoundError as error:
+        raise BudgetError(f"{path} is missing") from error
+    return figures
+
+
+def sample_sigma(figures, row, least=30):
+    """Relative sigma of a row's mismatch samples, as a fraction."""
+    values = [value for where, value in figures.get(row, []) if " sample " in where]
+    if len(values) < least:
+        raise BudgetError(f"row {row} has {len(values)} mismatch samples, fewer than {least}")
+    return statistics.stdev(values) / statistics.fmean(values)
+
+
+def compare_lines(budget, figures):
+    """Budget sigma of each mirror chain against the sampled sigma of its row."""
+    lines = []
+    for label, chain, row in (("p", budget.design.source_chain, "ramp_source_gain_mc"),
+                              ("n", budget.design.sink_chain, "ramp_sink_gain_mc")):
+        simulated = 100 * sample_sigma(figures, row)
+        calculated = 100 * budget.chain_sigma(chain)
+        spread = MONTE_CARLO_AGREEMENT * simulated
+        lines.append(Line(f"{label} chain sigma, budget against {row}", abs(calculated - simulated), spread, "max",
+                          "%", 1, f"{calculated:.3f} vs {simulated:.3f}", "30 % of the sampled sigma"))
+    return lines
+
+
+def measured_lines(budget, figures):
+    """HD2 at the least extracted output resistance of any corner."""
+    values = []
+    for row in ("ramp_source_rout", "ramp_sink_rout"):
+        if row not in figures:
+            raise BudgetError(f"the figures hold no {row}")
+        values += [(value, f"{row} {where}") for where, value in figures[row]]
+    resistance, where = min(values)
+    return [Line("HD2 at the extracted rout", budget.ramp_distortion(resistance * 1e6), budget.design.hd2_line,
+                 "max", "dBc", 1, where, f"{resistance:.4g} Mohm")]
+
+
+def table(lines):
+    header = ["quantity", "where", "value", "bound", "margin", "", "from"]
+    rows = [header] + [line.cells() for line in lines]
+    widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
+    return ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m vtc.budget", description="Print the converter's sizing budget.")
+    parser.add_argument("--limits", default=LIMITS, type=Path)
+    parser.add_argument("--config", default=CONFIG, type=Path)
+    parser.add_argument("--schematic", default=SCHEMATIC, type=Path)
+    parser.add_argument("--figures", type=Path, help="values.csv of a sign-off run, for the measured lines")
+    options = parser.parse_args(arguments)
+
+    try:
+        names = ", ".join(shown(path) for path in (options.limits, options.config, options.schematic))
+        print(f"reading {names}", flush=True)
+        spec = read_spec(options.limits, options.config)
+        kit = read_kit()
+        mirrors = read_mirrors(options.schematic)
+        budget = Budget(spec, kit, mirrors)
+        lines = budget.lines()
+        if options.figures:
+            print(f"reading {shown(options.figures)}", flush=True)
+            figures = read_figures(options.figures)
+            lines += measured_lines(budget, figures) + compare_lines(budget, figures)
+    except BudgetError as error:
+        print(f"budget: error: {error}", file=sys.stderr)
+        return 2
+
+    print(*table(lines), sep="\n")
+    failed = [line for line in lines if not line.holds]
+    print(f"budget: {len(lines) - len(failed)} of {len(lines)} lines hold")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

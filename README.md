@@ -13,7 +13,7 @@ From the top of the repository, run:
 
 `make` sets up a virtual environment in .venv, builds every layout and netlist, and prints where they are. The layouts are written to build/gds/, and the extracted netlists to build/extracted/. The schematics are the files in cells/.
 
-`make test` runs the unit tests and then `signoff run signoff/vtc.toml`, which judges the converter's cells. Only SIGNOFF PASS on the last line of its output means that they are signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, one row per line with its reason and best figure. CI prints that list just before it runs `make test`. SIGNOFF FAIL makes `make test` fail.
+`make test` runs the unit tests and then `signoff run signoff/vtc.toml`, which judges the converter's cells. Only SIGNOFF PASS on the last line of its output means that they are signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, one row per line with its reason and best figure. CI prints that list just before it runs `make test`. SIGNOFF FAIL makes `make test` fail. After the sign-off, `make test` prints the sizing budget with the run's figures and fails if a line misses its bound.
 
 ## Requirements
 
@@ -43,16 +43,20 @@ vtc_ramp is the ramp current generator. It mirrors IBIAS into a cascoded p-chann
 | IBOUT | output | 10 uA cascoded sink that feeds the comparator and delay-stage bias cell |
 | VDD, VSS | supply | 3.3 V and ground |
 
+## Sizing budget
+
+`make budget` prints the converter's sizing budget (vtc/budget.py): the kT/C, settling, jitter and ramp noise bounds of the Voltage-to-Time Converter thesis, the time range and conversion window at each corner's MIM capacitance, HD2 from the ramp's output resistance, the slope mismatch stage by stage, the comparator's offset and the current budget branch by branch. It reads the limits from signoff/vtc.limits.toml, the mismatch and MIM coefficients from the kit's model files and the mirror sizes from cells/vtc_ramp.spice, and prints each line with its value, bound and margin. With `--figures build/signoff/vtc/spec/values.csv` it also holds the mirror chains' sigma against the 30 mismatch samples of the bench benches/currents.sp. doc/budget.rst lists its inputs and figures.
+
 ## Repository
 
 | Path | Contains |
 |---|---|
 | fogmatch/ | the primitives library and its layout checks |
-| vtc/ | a layout generator for each converter cell |
+| vtc/ | a layout generator for each converter cell, and the sizing budget |
 | cells/ | SPICE schematics, one per cell |
 | benches/ | ngspice testbenches and the scripts that turn their results into figures |
 | signoff/ | the sign-off configuration vtc.toml, the locked specification vtc.limits.toml, and the pending list |
 | tests/ | unit tests, with their inputs in tests/cases, files from elsewhere in tests/fixtures and fault patches in tests/faults |
-| doc/ | cell design notes and the design review table |
+| doc/ | cell design notes, the sizing budget and the design review table |
 
 Everything generated goes into build/, and none of it is committed. `make clean` removes it.
