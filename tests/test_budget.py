@@ -261,6 +261,26 @@ def test_worst_keeps_the_least_margin_in_either_order():
     assert budget.worst([high, low]) is low
 
 
+@pytest.mark.parametrize("widened", [("pfet", "ps"), ("nfet", "ns")])
+def test_unequal_ramp_currents_in_either_order(inputs, widened):
+    # The range is shortest with the larger current; the conversion is longest
+    # and HD2 greatest with the smaller one
+    spec, kit, mirrors = inputs
+    changed = copy.deepcopy(mirrors)
+    changed[widened].devices = [(width * 1.1, length) for width, length in changed[widened].devices]
+    plan = Budget(spec, kit, changed)
+    lines = {line.quantity: line for line in plan.lines()}
+    assert sorted([plan.source_current, plan.sink_current]) == pytest.approx([50e-6, 55e-6])
+
+    hold = plan.hold(next(corner for corner in spec.corners if corner.name == "ff"))
+    assert lines["time range C_H x 1 V / I_R"].value == pytest.approx(hold / 55e-6)
+    slow = next(corner for corner in spec.corners if corner.name == "ss")
+    design = plan.design
+    expected = 2.4 * plan.hold(slow) / (2 * 50e-6) + design.loading + design.comparator_delay
+    assert lines["longest conversion in its window"].value == pytest.approx(expected)
+    assert lines["HD2 at the rout row floor"].value == pytest.approx(budget.ramp_hd2(0.5, 50e-6, 8e6))
+
+
 def test_corner_order_does_not_change_the_worst(inputs):
     spec, kit, mirrors = inputs
     reversed_spec = copy.deepcopy(spec)

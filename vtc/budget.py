@@ -525,7 +525,7 @@ class Budget:
         return min(self.spec.bound("ramp_source_rout", "min"), self.spec.bound("ramp_sink_rout", "min"))
 
     def ramp_distortion(self, resistance):
-        return ramp_hd2(self.design.amplitude, max(self.source_current, self.sink_current), resistance)
+        return ramp_hd2(self.design.amplitude, min(self.source_current, self.sink_current), resistance)
 
     def distortion_power(self, signal):
         lines = (self.ramp_distortion(self.rout_floor()), self.design.coupling_hd2)
