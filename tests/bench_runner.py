@@ -7,16 +7,14 @@ import subprocess
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def run_bench(tmp_path, bench, cell, vdd=3.3):
-    """Run a bench deck on a stand-in cell and return ngspice's result and the printed figures."""
+def run_deck(tmp_path, name, deck):
+    """Run a deck with ngspice and return its result and the figures it printed."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
-    title, body = bench.read_text().split("\n", 1)
-    deck = tmp_path / bench.name
-    deck.write_text(f"{title}\n.param vdd={vdd}\n{cell}\n{body}")
+    (tmp_path / name).write_text(deck)
 
-    print(f"running {bench.name} in {tmp_path}")
-    result = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    print(f"running {name} in {tmp_path}")
+    result = subprocess.run([ngspice, "-b", name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line.strip())
@@ -24,3 +22,9 @@ def run_bench(tmp_path, bench, cell, vdd=3.3):
             figures[match[1]] = float(match[2])
     print(figures)
     return result, figures
+
+
+def run_bench(tmp_path, bench, cell, vdd=3.3):
+    """Run a bench deck on a stand-in cell."""
+    title, body = bench.read_text().split("\n", 1)
+    return run_deck(tmp_path, bench.name, f"{title}\n.param vdd={vdd}\n{cell}\n{body}")

@@ -4,14 +4,12 @@ import copy
 import dataclasses
 import math
 import os
-import re
-import shutil
 import statistics
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from bench_runner import run_deck
 from vtc import budget
 from vtc.budget import Budget, BudgetError, Design, Line
 
@@ -456,21 +454,6 @@ def test_figures_file_round_trip(inputs, tmp_path):
 
 # Second simulations of the budget's inputs
 
-def run_deck(tmp_path, deck):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    (tmp_path / "deck.sp").write_text(deck)
-    print(f"running ngspice in {tmp_path}")
-    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
-    print(figures)
-    return figures
-
-
 @pytest.mark.parametrize("cap", ["nom", "high", "low"])
 def test_unit_capacitance_against_the_kit_model(inputs, tmp_path, cap):
     _, kit, _ = inputs
@@ -492,7 +475,7 @@ print unit_ff
 .endc
 .end
 """
-    figures = run_deck(tmp_path, deck)
+    _, figures = run_deck(tmp_path, "deck.sp", deck)
     assert figures["unit_ff"] == pytest.approx(kit.unit_capacitance(side, cap) * 1e15, rel=1e-3)
 
 
@@ -515,7 +498,7 @@ print n_overdrive p_overdrive
 .endc
 .end
 """
-    figures = run_deck(tmp_path, deck)
+    _, figures = run_deck(tmp_path, "deck.sp", deck)
     overdrive = Design().effective_overdrive
     assert abs(figures["n_overdrive"]) == pytest.approx(overdrive["nfet"], rel=0.01)
     assert abs(figures["p_overdrive"]) == pytest.approx(overdrive["pfet"], rel=0.01)
