@@ -29,6 +29,8 @@ netlists: layouts
 # Run the library's own layout checks on every built cell
 checks: layouts
 	$(PYTHON) -m fogmatch.check guard-ring build/gds/vtc_ramp.gds vtc_ramp
+	$(PYTHON) -m fogmatch.check centroid build/gds/vtc_hold.gds vtc_hold BP:11 BN:11
+	$(PYTHON) -m fogmatch.check dummy-ring build/gds/vtc_hold.gds vtc_hold
 
 # Print the sizing budget from the specification, the kit and the schematics
 budget: .venv/.installed

@@ -35,12 +35,13 @@ Mismatch coefficients          sw_mm_vth0 of nfet_g5v0d10v5 (8.2 mV um) and pfet
 MIM capacitance                sw_cap_mim_ca and sw_cap_mim_dw of parameters_cap_nom, _high
                                and _low.spice, with corner_factor = 1 as signoff runs them
 Mirror ratios and gate areas   the devices of cells/vtc_ramp.spice, grouped by gate and drain
+Hold capacitor units           the side and count of the units on BP and BN in
+                               cells/vtc_hold.spice (9.6 um, 11 a half), which must agree
 =============================  ==================================================================
 
 =============================  ===============  ===========================================================
 Target                         Value            Reason
 =============================  ===============  ===========================================================
-MIM unit                       9.6 um x 9.6 um  190 fF at nominal, 11 units a half for about 2.1 pF
 Resolution                     10 bits          the inl row's step; settling is held to 12 bits (thesis,
                                                 section 5.1.2)
 Track-mode path                250 ohm          50 ohm source, 100 ohm input switch, 100 ohm B switch

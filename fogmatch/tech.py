@@ -135,6 +135,14 @@ RULES = {
     "m4.2": 0.30,
     "m4.3": 0.065,
     "m4.4a": 0.24,
+    # MIM capacitor; capm.11 is Magic's 1.34 um from capm to unrelated met3, stricter than the kit deck's 0.5 um
+    "capm.1": 1.0,
+    "capm.2a": 0.84,
+    "capm.2b": 1.2,
+    "capm.3": 0.14,
+    "capm.4": 0.14,
+    "capm.5": 0.14,
+    "capm.11": 1.34,
     # latch-up: farthest n diffusion from a p tap, and p diffusion from an n tap
     "LU.2": 15.0,
     "LU.3": 15.0,

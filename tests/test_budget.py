@@ -365,6 +365,45 @@ def test_schematic_without_a_mirror_group_fails(tmp_path, inputs):
         Budget(spec, kit, budget.read_mirrors(path)).lines()
 
 
+def test_hold_units_from_the_schematic():
+    side, units = budget.read_hold()
+    print(f"vtc_hold: {units} units of {side} um a half")
+    assert (side, units) == (9.6, 11)
+
+
+def edited_hold(tmp_path, old, new, count=1):
+    path = tmp_path / "vtc_hold.spice"
+    text = budget.HOLD.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XCP1 BP TP", "XCP1 BN TN", "unequal unit counts"),
+    ("XCN1 BN TN", "XCN1 BP TP", "unequal unit counts"),
+    ("XCP3 BP TP sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6", "XCP3 BP TP sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.7",
+     "more than one size"),
+    ("w=9.6 l=9.6", "w=9.6", "no w and l"),
+    ("sky130_fd_pr__cap_mim_m3_1", "nokit_cap", "is not a sky130_fd_pr__cap_mim_m3_1 line"),
+])
+def test_garbled_hold_schematic_fails(tmp_path, old, new, message):
+    path = edited_hold(tmp_path, old, new)
+    with pytest.raises(BudgetError, match=message):
+        budget.read_hold(path)
+    assert budget.main(["--hold", str(path)]) == 2
+
+
+def test_hold_schematic_without_a_half_fails(tmp_path):
+    path = tmp_path / "vtc_hold.spice"
+    lines = [line for line in budget.HOLD.read_text().splitlines() if not line.startswith("XCN")]
+    path.write_text("\n".join(lines))
+    with pytest.raises(BudgetError, match=r"no unit with its top plate on \['BN'\]"):
+        budget.read_hold(path)
+    with pytest.raises(BudgetError, match="is missing"):
+        budget.read_hold(tmp_path / "absent.spice")
+
+
 # Budget against the mismatch run
 
 def samples(mean, relative_sigma, count=30):

@@ -3,18 +3,9 @@
 import klayout.db as db
 import pytest
 
+from cell_layers import region
 from fogmatch.ring import guard_ring
 from fogmatch.shapes import Box
-from fogmatch.tech import LAYERS
-
-
-def region(cell, layer):
-    number, datatype = LAYERS[layer]
-    shapes = db.Region()
-    for polygon in cell.get_polygons(layer=number, datatype=datatype):
-        shapes.insert(db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]))
-    shapes.merge()
-    return shapes
 
 
 @pytest.mark.parametrize("kind, implant", [("p", "psdm"), ("n", "nsdm")])

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "vtc.limits.toml"
 CONFIG = ROOT / "signoff" / "vtc.toml"
 SCHEMATIC = ROOT / "cells" / "vtc_ramp.spice"
+HOLD = ROOT / "cells" / "vtc_hold.spice"
 MODELS = Path("sky130A") / "libs.tech" / "combined" / "continuous"
 
 BOLTZMANN = 1.380649e-23
@@ -27,6 +28,7 @@ MODEL_NAMES = {
     "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
     "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
 }
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # Units of the specification's rows, in SI; percent and dB stay as they are
@@ -277,6 +279,34 @@ def read_mirrors(path=SCHEMATIC):
             continue
         groups.setdefault((kind, drain), Group(kind, drain)).devices.append((width, length))
     return groups
+
+
+def read_hold(path=HOLD):
+    """Read the side and count of the square MIM units of each half's C_H from the vtc_hold schematic."""
+    text = read_text(path)
+    halves = {"BP": [], "BN": []}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        if len(words) < 4 or words[3] != MIM_MODEL:
+            raise BudgetError(f"{path}:{number} is not a {MIM_MODEL} line: {line.strip()}")
+        sizes = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+        try:
+            width, length = float(sizes["w"]), float(sizes["l"])
+        except (KeyError, ValueError) as error:
+            raise BudgetError(f"{path}:{number} has no w and l: {line.strip()}") from error
+        if words[1] in halves:
+            halves[words[1]].append((width, length))
+    sizes = {size for units in halves.values() for size in units}
+    counts = {net: len(units) for net, units in halves.items()}
+    if 0 in counts.values():
+        raise BudgetError(f"{path} has no unit with its top plate on {[net for net, count in counts.items() if not count]}")
+    if len(set(counts.values())) != 1:
+        raise BudgetError(f"{path} gives the halves unequal unit counts {counts}")
+    if len(sizes) != 1 or len({side for size in sizes for side in size}) != 1:
+        raise BudgetError(f"{path} has units of more than one size, or units that are not square: {sorted(sizes)}")
+    return sizes.pop()[0], counts["BP"]
 
 
 # Design inputs
@@ -713,16 +743,18 @@ def main(arguments=None):
     parser.add_argument("--limits", default=LIMITS, type=Path)
     parser.add_argument("--config", default=CONFIG, type=Path)
     parser.add_argument("--schematic", default=SCHEMATIC, type=Path)
+    parser.add_argument("--hold", default=HOLD, type=Path, help="vtc_hold schematic, for the units of C_H")
     parser.add_argument("--figures", type=Path, help="values.csv of a sign-off run, for the measured lines")
     options = parser.parse_args(arguments)
 
     try:
-        names = ", ".join(shown(path) for path in (options.limits, options.config, options.schematic))
-        print(f"reading {names}", flush=True)
+        paths = (options.limits, options.config, options.schematic, options.hold)
+        print(f"reading {', '.join(shown(path) for path in paths)}", flush=True)
         spec = read_spec(options.limits, options.config)
         kit = read_kit()
         mirrors = read_mirrors(options.schematic)
-        budget = Budget(spec, kit, mirrors)
+        side, units = read_hold(options.hold)
+        budget = Budget(spec, kit, mirrors, Design(unit_side=side, units=units))
         lines = budget.lines()
         if options.figures:
             print(f"reading {shown(options.figures)}", flush=True)

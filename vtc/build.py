@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from vtc import ramp
+from vtc import hold, ramp
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gds"
@@ -13,6 +13,7 @@ OUTPUT = ROOT / "build" / "gds"
 # One generator a cell, each returning its top cell
 CELLS = [
     ramp.build,
+    hold.build,
 ]
 
 

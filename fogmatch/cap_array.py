@@ -1,0 +1,208 @@
+"""Common-centroid MIM capacitor array"""
+
+from dataclasses import dataclass, field
+
+import gdstk
+
+from fogmatch.mim import mim
+from fogmatch.route import horizontal, label, vertical, via_stack
+from fogmatch.shapes import Box
+from fogmatch.tech import RULES, snap
+
+DUMMY = "D"
+
+# Gap between the capm edges of two units in a row
+COLUMN_GAP = 2.0
+
+# Tracks in the channel under each row, one met2 track a net
+TRACK_PITCH = 0.8
+TRACK_WIDTH = 0.4
+STUB_WIDTH = 0.4
+
+# A met3 via pad in a channel must clear every capm by capm.11, plus half the pad
+CHANNEL_EDGE = snap(RULES["capm.11"] + 0.3)
+
+# Vertical met3 buses left of the array, one a net
+BUS_PITCH = 1.0
+BUS_WIDTH = 0.4
+BUS_CLEARANCE = snap(RULES["capm.11"] + 0.5)
+
+
+@dataclass
+class Unit:
+    key: str
+    top_net: str
+    bottom_net: str
+    row: int
+    column: int
+    capm: Box
+
+    @property
+    def center(self):
+        return self.capm.center
+
+    @property
+    def dummy(self):
+        return self.top_net == self.bottom_net
+
+
+@dataclass
+class CapArray:
+    w: float
+    l: float
+    units: list
+    buses: dict
+    tracks: dict
+    extent: Box
+    cell: gdstk.Cell = None
+    groups: dict = field(default_factory=dict)
+
+    def centroid(self, key):
+        centers = [unit.center for unit in self.units if unit.key == key]
+        return (sum(x for x, _ in centers) / len(centers), sum(y for _, y in centers) / len(centers))
+
+
+def grid(pattern, nets):
+    """Check the pattern and surround it with a ring of dummies, bottom row first."""
+    if not pattern or any(len(row) != len(pattern[0]) for row in pattern) or not pattern[0]:
+        raise ValueError("the pattern must be a non-empty list of rows of equal length")
+    for row in pattern:
+        for key in row:
+            if key != DUMMY and key not in nets:
+                raise ValueError(f"unit key {key!r} is neither a net key {sorted(nets)} nor the dummy {DUMMY!r}")
+    for key in nets:
+        if key == DUMMY:
+            raise ValueError(f"{DUMMY!r} is kept for dummies")
+        if not any(key in row for row in pattern):
+            raise ValueError(f"net key {key!r} has no unit in the pattern")
+    width = len(pattern[0]) + 2
+    rows = [DUMMY * width]
+    rows += [DUMMY + row + DUMMY for row in reversed(pattern)]
+    rows.append(DUMMY * width)
+    return rows
+
+
+def cap_array(
+    w,
+    l,
+    pattern,
+    nets,
+    dummy_net="VSS",
+    name="cap_array",
+    column_gap=COLUMN_GAP,
+    order=None,
+    downward=(),
+    left=None,
+    right=(),
+    labels=True,
+):
+    """Draw MIM units shared among nets in the order a pattern gives, inside a ring of dummies.
+
+    The pattern lists rows from the top, one key a unit; nets maps each key to
+    its (top plate, bottom plate) nets, and DUMMY marks a dummy unit inside the
+    pattern. Every dummy has both plates on dummy_net. Each unit brings its top
+    plate up on met4 and its bottom plate down on met3 into the channels
+    between rows, or the other way round for the keys in downward. Each
+    channel holds one met2 track a net, in order from the bottom, and the
+    tracks run to vertical met3 buses left and right of the array (the lists
+    name the nets on each side from the array outward). With labels, the
+    buses carry their nets' names.
+    """
+    if column_gap < RULES["capm.11"] + RULES["capm.3"] - 1e-9:
+        raise ValueError(f"column_gap = {column_gap} um leaves less than capm.11 from a capm to its neighbour's met3")
+    rows = grid(pattern, nets)
+    plates = dict(nets)
+    plates[DUMMY] = (dummy_net, dummy_net)
+    every = list(dict.fromkeys([dummy_net] + [net for pair in nets.values() for net in pair]))
+    order = list(order) if order is not None else every
+    left = list(left) if left is not None else every
+    right = list(right)
+    if sorted(order) != sorted(every):
+        raise ValueError(f"order {order} must name each of {every} once")
+    for side in (left, right):
+        if len(set(side)) != len(side) or not set(side) <= set(every):
+            raise ValueError(f"bus lists name nets of {every} at most once a side")
+    unplaced = set(every) - set(left) - set(right)
+    if unplaced:
+        raise ValueError(f"no bus for {sorted(unplaced)}")
+    for key in downward:
+        if key not in nets:
+            raise ValueError(f"downward names {key!r}, which is no net key")
+
+    unit_cell, unit = mim(w, l)
+    cell = gdstk.Cell(name)
+    channel = snap(2 * CHANNEL_EDGE + (len(order) - 1) * TRACK_PITCH)
+    x_pitch = snap(w + column_gap)
+    y_pitch = snap(l + channel)
+    slot = {net: snap(CHANNEL_EDGE + index * TRACK_PITCH) for index, net in enumerate(order)}
+
+    # Place the units
+    units = []
+    for row_index, row in enumerate(rows):
+        y = snap(channel + row_index * y_pitch)
+        for column_index, key in enumerate(row):
+            x = snap(column_index * x_pitch)
+            cell.add(gdstk.Reference(unit_cell, (x, y)))
+            top_net, bottom_net = plates[key]
+            units.append(Unit(key, top_net, bottom_net, row_index, column_index, unit.capm.moved(x, y)))
+
+    # Bring each plate into the channel above or below its row, each kind of
+    # lead at its own x so that no two leads in a channel overlap
+    for item in units:
+        capm = item.capm
+        above = snap((item.row + 1) * y_pitch)
+        below = snap(item.row * y_pitch)
+        top_plate = unit.top.moved(capm.x0, capm.y0)
+        bottom_plate = unit.plate.moved(capm.x0, capm.y0)
+        half = STUB_WIDTH / 2
+        if item.key in downward:
+            top_y, bottom_y = below + slot[item.top_net], above + slot[item.bottom_net]
+            top_x, bottom_x = capm.x0 + 3 * w / 8, capm.x0 + 7 * w / 8
+            vertical(cell, "met4", top_x, top_y - half, top_plate.y0 + STUB_WIDTH, STUB_WIDTH)
+            vertical(cell, "met3", bottom_x, bottom_plate.y1 - STUB_WIDTH, bottom_y + half, STUB_WIDTH)
+        else:
+            top_y, bottom_y = above + slot[item.top_net], below + slot[item.bottom_net]
+            top_x, bottom_x = capm.x0 + w / 8, capm.x0 + 5 * w / 8
+            vertical(cell, "met4", top_x, top_plate.y1 - STUB_WIDTH, top_y + half, STUB_WIDTH)
+            vertical(cell, "met3", bottom_x, bottom_y - half, bottom_plate.y0 + STUB_WIDTH, STUB_WIDTH)
+        top_x, bottom_x = snap(top_x), snap(bottom_x)
+        via_stack(cell, top_x, top_y, "met2", "met4")
+        via_stack(cell, bottom_x, bottom_y, "met2", "met3")
+
+    # Buses stand clear of the outer capm edges
+    array_right = snap((len(rows[0]) - 1) * x_pitch + w)
+    bus_x = {}
+    for index, net in enumerate(left):
+        bus_x[(net, "left")] = snap(-BUS_CLEARANCE - index * BUS_PITCH)
+    for index, net in enumerate(right):
+        bus_x[(net, "right")] = snap(array_right + BUS_CLEARANCE + index * BUS_PITCH)
+
+    # Run every net's track through every channel from the outermost buses,
+    # so that each net sees the same neighbours and crossings wherever its units are
+    xs = list(bus_x.values())
+    start = min(xs + [0.0])
+    end = max(xs + [array_right])
+    tracks = {net: [] for net in every}
+    for index in range(len(rows) + 1):
+        for net in order:
+            y = snap(index * y_pitch + slot[net])
+            horizontal(cell, "met2", start - TRACK_WIDTH / 2, end + TRACK_WIDTH / 2, y, TRACK_WIDTH)
+            for (bus_net, _), x in bus_x.items():
+                if bus_net == net:
+                    via_stack(cell, x, y, "met2", "met3")
+            tracks[net].append(y)
+
+    # Draw the buses
+    buses = {}
+    for (net, side), x in bus_x.items():
+        heights = sorted(tracks[net])
+        bus = vertical(cell, "met3", x, heights[0] - BUS_WIDTH / 2, heights[-1] + BUS_WIDTH / 2, BUS_WIDTH)
+        buses.setdefault(net, []).append(bus)
+        if labels:
+            label(cell, "met3", net, bus)
+
+    extent = Box(start - BUS_WIDTH / 2, 0, end + BUS_WIDTH / 2, snap(len(rows) * y_pitch + channel))
+    record = CapArray(w, l, units, buses, tracks, extent, cell)
+    for key in nets:
+        record.groups[key] = [item for item in units if item.key == key]
+    return cell, record

@@ -1,6 +1,6 @@
 # fogmatch
 
-fogmatch is a Python library of matched layout primitives for the SKY130 thick-oxide devices nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1. It draws thick-oxide devices as rows of fingers, guard rings and cascode current mirrors with gdstk, and each primitive returns its cell together with a record of its ports and matched groups. Its guard ring check, on klayout.db, covers what the PDK's rule deck does not judge. The common-centroid pair, the MIM unit and its arrays, and the centroid and dummy ring checks come with the cells that need them, and signoff/pending lists them until then.
+fogmatch is a Python library of matched layout primitives for the SKY130 thick-oxide devices nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1. It draws thick-oxide devices as rows of fingers, guard rings, cascode current mirrors, MIM capacitor units and common-centroid arrays of them with gdstk, and each primitive returns its cell together with a record of its ports and matched groups. Its guard ring, centroid and dummy ring checks, on klayout.db, cover what the PDK's rule deck does not judge. The common-centroid pair comes with the comparator, and signoff/pending lists it until then.
 
 The primitives are proven on a differential ramp-and-comparator voltage-to-time converter that runs at 3.3 V and 10 MS/s. Its cells are built from fogmatch alone by the generators in the package vtc, and the ramp generator vtc_ramp is the first of them. Every cell also has a SPICE schematic in cells/, written apart from its generator, so LVS compares two independent descriptions.
 
@@ -43,9 +43,29 @@ vtc_ramp is the ramp current generator. It mirrors IBIAS into a cascoded p-chann
 | IBOUT | output | 10 uA cascoded sink that feeds the comparator and delay-stage bias cell |
 | VDD, VSS | supply | 3.3 V and ground |
 
+### vtc_hold
+
+vtc_hold holds the hold capacitors of both halves, 11 cap_mim_m3_1 units of 9.6 um x 9.6 um each (2.09 pF), in one common-centroid array inside a ring of dummy units. The top plates are on B, the nodes that the ramp currents charge. The slope bench (benches/slope.sp, with the post script benches/slope.py) divides each ramp current of the extracted vtc_ramp by its half's capacitance in the extracted vtc_hold, in the same mismatch sample, and prints the slope mismatch that the rows slope_mismatch_sigma and slope_mismatch judge. doc/vtc_hold.rst gives its layout and figures.
+
+| Port | Direction | Function |
+|---|---|---|
+| BP, BN | analog | top plates of the positive and negative halves (B_P and B_N) |
+| TP, TN | analog | bottom plates of the positive and negative halves (T_P and T_N) |
+| VSS | supply | the dummies' plates and the substrate ring |
+
+## Layout checks
+
+`make checks` runs the library's own checks on the built layouts: the guard ring check on vtc_ramp, and the centroid and dummy ring checks on vtc_hold. You can run each of them on any GDS file:
+
+    .venv/bin/python -m fogmatch.check guard-ring build/gds/vtc_ramp.gds vtc_ramp
+    .venv/bin/python -m fogmatch.check centroid build/gds/vtc_hold.gds vtc_hold BP:11 BN:11
+    .venv/bin/python -m fogmatch.check dummy-ring build/gds/vtc_hold.gds vtc_hold
+
+The centroid check fails when the nets of a matched group have unequal unit counts, or when their centroids lie more than 5 nm apart. The dummy ring check fails when a MIM unit of a signal net has a side with no unit within 10 um. Each check exits with 1 on a failure and with 2 when it cannot read its input.
+
 ## Sizing budget
 
-`make budget` prints the converter's sizing budget (vtc/budget.py): the kT/C, settling, jitter and ramp noise bounds of the Voltage-to-Time Converter thesis, the time range and conversion window at each corner's MIM capacitance, HD2 from the ramp's output resistance, the slope mismatch stage by stage, the comparator's offset and the current budget branch by branch. It reads the limits from signoff/vtc.limits.toml, the mismatch and MIM coefficients from the kit's model files and the mirror sizes from cells/vtc_ramp.spice, and prints each line with its value, bound and margin. With `--figures build/signoff/vtc/spec/values.csv` it also holds the mirror chains' sigma against the 30 mismatch samples of the bench benches/currents.sp. doc/budget.rst lists its inputs and figures.
+`make budget` prints the converter's sizing budget (vtc/budget.py): the kT/C, settling, jitter and ramp noise bounds of the Voltage-to-Time Converter thesis, the time range and conversion window at each corner's MIM capacitance, HD2 from the ramp's output resistance, the slope mismatch stage by stage, the comparator's offset and the current budget branch by branch. It reads the limits from signoff/vtc.limits.toml, the mismatch and MIM coefficients from the kit's model files, the mirror sizes from cells/vtc_ramp.spice and the hold units from cells/vtc_hold.spice, and prints each line with its value, bound and margin. With `--figures build/signoff/vtc/spec/values.csv` it also holds the mirror chains' sigma against the 30 mismatch samples of the bench benches/currents.sp. doc/budget.rst lists its inputs and figures.
 
 ## Repository
 
