@@ -44,7 +44,9 @@ search. Both halves have the same first moments, so their centroids coincide
 (the centroid check reads 0.000 nm), and each half has as many dummy
 neighbours as the other, 8 along rows and 6 across them. The second moments
 differ by 6 unit pitches squared in sum, which leaves a small error under a
-curved gradient.
+curved gradient. The order is written out in vtc/hold.py rather than taken
+from ``common_centroid({"P": 11, "N": 11}, 5)``, whose order also shares the
+centroid but gives the halves 7 and 9 dummy neighbours along rows.
 
 Units are 2 um apart along a row (capm.11 in Magic's rules asks for 1.34 um
 from a capm to the next unit's met3) and 6.48 um apart across rows. The gap
@@ -96,8 +98,9 @@ Slope mismatch
 
 The slope bench (benches/slope.sp) runs the extracted vtc_ramp and the
 extracted vtc_hold in the same mismatch sample. The ramp cell has OUTP held at
-1.1 V and OUTN at 1.9 V, with an ideal 10 uA IBIAS because vtc_bias is not
-built yet. An AC analysis at 1 MHz drives BP and BN in antiphase with both T
+1.1 V and OUTN at 1.9 V. IBIAS is an ideal 10 uA, as the chip's bias
+generator supplies it, and a source holds IBOUT at VDD - 1.5 V in place of
+vtc_bias, which is not built yet. An AC analysis at 1 MHz drives BP and BN in antiphase with both T
 plates held, and reads each half's capacitance from its current. The post
 script benches/slope.py divides each current by its capacitance and prints
 mismatch_pct, 100 x (S_P - S_N) / ((S_P + S_N) / 2).

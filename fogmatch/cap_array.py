@@ -62,6 +62,101 @@ class CapArray:
         return (sum(x for x, _ in centers) / len(centers), sum(y for _, y in centers) / len(centers))
 
 
+def mirrored(cell):
+    return (-cell[0], -cell[1])
+
+
+def zero_triple(free):
+    """Three free cells that sum to zero, whose mirror images are free too, nearest the centre first."""
+    ranked = sorted(free, key=lambda cell: (cell[0] ** 2 + cell[1] ** 2, cell))
+    for first_index, first in enumerate(ranked):
+        for second in ranked[first_index + 1 :]:
+            third = (-first[0] - second[0], -first[1] - second[1])
+            triple = {first, second, third}
+            images = {mirrored(cell) for cell in triple}
+            if len(triple) == 3 and third in free and len(images) == 3 and not triple & images and images <= free:
+                return [first, second, third]
+    return None
+
+
+def common_centroid(counts, rows):
+    """Order units of several nets on a grid of rows so that every net has its centroid at the centre.
+
+    counts maps each key to its number of units. The grid is as narrow as
+    the units allow, and the slots left over become dummies (DUMMY). Every
+    net is built from cells paired with their mirror images through the
+    centre. A net with an odd count also takes the centre cell or a triangle
+    of three cells whose sum is zero, so odd counts need an odd number of rows
+    and columns. The pattern lists rows from the top, as cap_array takes it.
+    """
+    if not counts:
+        raise ValueError("no net to place")
+    for key, count in counts.items():
+        if key == DUMMY or not isinstance(key, str) or len(key) != 1:
+            raise ValueError(f"net key {key!r} must be one character other than {DUMMY!r}")
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise ValueError(f"net {key} needs a positive whole number of units, not {count!r}")
+    if not isinstance(rows, int) or isinstance(rows, bool) or rows < 1:
+        raise ValueError(f"rows = {rows!r} is not a positive whole number")
+    odd = [key for key, count in counts.items() if count % 2]
+    if odd and rows % 2 == 0:
+        raise ValueError(f"nets {odd} have odd counts, which share a centroid only on an odd number of rows")
+
+    # Take the narrowest grid with room, odd in both directions where a count is odd
+    columns = -(-sum(counts.values()) // rows)
+    if odd and columns % 2 == 0:
+        columns += 1
+
+    # Cells in doubled coordinates about the centre, so that every one is a whole number
+    cells = {(2 * column - (columns - 1), 2 * row - (rows - 1)) for row in range(rows) for column in range(columns)}
+    free = set(cells)
+    placed = {key: [] for key in counts}
+
+    # A single unit can only sit at the centre, and so can only one of them
+    singles = [key for key in odd if counts[key] == 1]
+    if len(singles) > 1:
+        raise ValueError(f"nets {singles} have one unit each, and only one of them can sit at the centre")
+
+    # The centre goes to a single unit, or else to an odd net left over from the couples below
+    waiting = [key for key in odd if key not in singles]
+    centre = singles[0] if singles else (waiting.pop() if len(waiting) % 2 else None)
+    if centre is not None:
+        placed[centre].append((0, 0))
+    free.discard((0, 0))
+
+    # Give the other odd nets a triangle each, in mirrored couples
+    while waiting:
+        triple = zero_triple(free)
+        if triple is None:
+            raise ValueError(f"no room for the odd counts of {waiting} on {rows} x {columns} units")
+        for key, group in ((waiting.pop(0), triple), (waiting.pop(0), [mirrored(cell) for cell in triple])):
+            placed[key] += group
+            free -= set(group)
+
+    # Hand out mirrored pairs from the centre outward to the net furthest behind its share
+    pairs = sorted({tuple(sorted((cell, mirrored(cell)))) for cell in free}, key=lambda pair: (
+        pair[1][0] ** 2 + pair[1][1] ** 2, pair))
+    wanted = {key: (count - len(placed[key])) // 2 for key, count in counts.items()}
+    wanted[DUMMY] = len(pairs) - sum(wanted.values())
+    if wanted[DUMMY] < 0:
+        raise ValueError(f"{sum(counts.values())} units do not fit on {rows} x {columns} units")
+    given = {key: 0 for key in wanted}
+    placed[DUMMY] = [(0, 0)] if (0, 0) in cells and centre is None else []
+    for pair in pairs:
+        open_keys = [key for key in wanted if given[key] < wanted[key]]
+        key = min(open_keys, key=lambda name: (given[name] / wanted[name], list(wanted).index(name)))
+        given[key] += 1
+        placed[key] += list(pair)
+
+    # Write the rows out, top first
+    where = {cell: key for key, group in placed.items() for cell in group}
+    pattern = []
+    for row in reversed(range(rows)):
+        y = 2 * row - (rows - 1)
+        pattern.append("".join(where[(2 * column - (columns - 1), y)] for column in range(columns)))
+    return pattern
+
+
 def grid(pattern, nets):
     """Check the pattern and surround it with a ring of dummies, bottom row first."""
     if not pattern or any(len(row) != len(pattern[0]) for row in pattern) or not pattern[0]:

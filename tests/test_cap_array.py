@@ -1,8 +1,10 @@
 """Capacitor array tests"""
 
+import gdstk
 import pytest
 
-from fogmatch.cap_array import DUMMY, cap_array
+from fogmatch import check
+from fogmatch.cap_array import DUMMY, cap_array, common_centroid
 from vtc import hold
 
 NETS = {"A": ("TA", "BA"), "B": ("TB", "BB")}
@@ -84,3 +86,64 @@ def test_refused_arrays(pattern, options, message):
 def test_dummy_key_is_kept():
     with pytest.raises(ValueError, match="kept for dummies"):
         cap_array(4.0, 4.0, ["AD"], {"A": ("TA", "BA"), DUMMY: ("X", "Y")})
+
+
+# Common-centroid orders
+
+def cells_of(pattern, key):
+    rows = len(pattern)
+    return [(column, rows - 1 - row) for row, text in enumerate(pattern) for column, name in enumerate(text) if name == key]
+
+
+@pytest.mark.parametrize("counts, rows, shape", [
+    ({"P": 11, "N": 11}, 5, (5, 5)),
+    ({"A": 1, "C": 2, "E": 4, "F": 8}, 3, (3, 5)),
+    ({"A": 4, "B": 4}, 2, (2, 4)),
+    ({"A": 3, "B": 5, "C": 7}, 3, (3, 5)),
+    ({"A": 5, "B": 5}, 1, (1, 11)),
+    ({"A": 2, "B": 2, "C": 2}, 1, (1, 6)),
+])
+def test_common_centroid_orders(counts, rows, shape):
+    pattern = common_centroid(counts, rows)
+    print(f"{counts} on {rows} rows:", *pattern, sep="\n  ")
+    assert (len(pattern), len(pattern[0])) == shape
+    centre = ((shape[1] - 1) / 2, (shape[0] - 1) / 2)
+    for key, count in counts.items():
+        cells = cells_of(pattern, key)
+        assert len(cells) == count
+        assert (sum(x for x, _ in cells) / count, sum(y for _, y in cells) / count) == pytest.approx(centre, abs=1e-12)
+    assert sum(text.count(DUMMY) for text in pattern) == shape[0] * shape[1] - sum(counts.values())
+
+
+@pytest.mark.parametrize("counts, rows, message", [
+    ({"A": 1, "B": 1}, 3, r"nets \['A', 'B'\] have one unit each"),
+    ({"A": 3, "B": 4}, 2, r"nets \['A'\] have odd counts"),
+    ({}, 3, "no net to place"),
+    ({DUMMY: 2}, 1, "must be one character other than"),
+    ({"AB": 2}, 1, "must be one character"),
+    ({"A": 0}, 1, "positive whole number of units"),
+    ({"A": 2.0}, 1, "positive whole number of units"),
+    ({"A": 2}, 0, "rows = 0"),
+])
+def test_common_centroid_refuses(counts, rows, message):
+    with pytest.raises(ValueError, match=message):
+        common_centroid(counts, rows)
+
+
+@pytest.mark.parametrize("counts, rows", [({"A": 3, "B": 5, "C": 7}, 3), ({"A": 4, "B": 4}, 2)])
+def test_drawn_common_centroid_array_passes_the_checks(tmp_path, counts, rows):
+    # Draw the order and judge the GDS with the library's own checks
+    nets = {key: (f"T{key}", f"B{key}") for key in counts}
+    cell, _ = cap_array(4.0, 4.0, common_centroid(counts, rows), nets, name="cc_array")
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    gds = tmp_path / "cc_array.gds"
+    library.write_gds(gds)
+
+    group = [f"T{key}:{count}" for key, count in counts.items()]
+    report = check.centroid(gds, "cc_array", group)
+    print(*report.lines(), sep="\n")
+    assert report.passed and report.distance < 0.001
+    report = check.dummy_ring(gds, "cc_array")
+    print(*report.lines()[-1:], sep="\n")
+    assert report.passed

@@ -29,6 +29,23 @@ You need these tools on your PATH:
 
 `signoff` runs the PDK's DRC, Magic extraction, netgen LVS and the project's own benches on the extracted netlists, over corners and mismatch. The Python packages gdstk, klayout and numpy come from PyPI, and `make` installs them into .venv together with pytest.
 
+## Using the library
+
+Each primitive returns a gdstk cell and a record of what it drew. For example, this draws two capacitors of four 9.6 um x 9.6 um MIM units each in a common-centroid order, inside a ring of dummies, with both plates of each capacitor routed to labelled buses:
+
+```python
+import gdstk
+from fogmatch.cap_array import cap_array, common_centroid
+
+pattern = common_centroid({"A": 4, "B": 4}, rows=2)
+cell, array = cap_array(9.6, 9.6, pattern, {"A": ("TOPA", "BOTA"), "B": ("TOPB", "BOTB")})
+library = gdstk.Library()
+library.add(cell, *cell.dependencies(True))
+library.write_gds("pair_of_caps.gds")
+```
+
+`common_centroid` returns the rows of the order, here `BBAA` over `AABB`, and `array.groups` lists each capacitor's units. A net with an odd count needs an odd number of rows and columns.
+
 ## Cells
 
 ### vtc_ramp
