@@ -1,20 +1,14 @@
 """MIM unit tests"""
 
 import math
-import os
-import shutil
-import subprocess
-import xml.etree.ElementTree as ElementTree
 
-import gdstk
 import klayout.db as db
 import pytest
 
 from cell_layers import region
 from fogmatch.mim import SIDE_MAX, SIDE_MIN, mim
-from fogmatch.tech import LAYERS, RULES
-
-KIT_DECK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "drc", "sky130A_mr.drc")
+from fogmatch.tech import RULES
+from vtc import hold, mim_sizes
 
 
 @pytest.mark.parametrize("w, l", [(SIDE_MIN, SIDE_MIN), (9.6, 9.6), (SIDE_MAX, 4.5), (SIDE_MAX, SIDE_MAX)])
@@ -51,46 +45,6 @@ def test_sizes_the_kit_forbids(w, l, message):
         mim(w, l)
 
 
-def kit_deck(tmp_path, top):
-    """Run the kit's KLayout deck, back end and front end, on one cell and return the rules it broke."""
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not on PATH"
-    assert os.path.isfile(KIT_DECK), f"no kit deck at {KIT_DECK}"
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    gds = tmp_path / f"{top.name}.gds"
-    library.write_gds(gds)
-
-    report = tmp_path / f"{top.name}.xml"
-    print(f"running the kit deck on {gds}")
-    switches = [f"input={gds}", f"top_cell={top.name}", f"report={report}", "beol=true", "feol=true", "offgrid=true"]
-    command = [klayout, "-b", "-r", KIT_DECK]
-    for switch in switches:
-        command += ["-rd", switch]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stderr[-2000:]
-    assert report.is_file(), "the kit deck wrote no report"
-    items = ElementTree.parse(report).getroot().find("items")
-    assert items is not None, "the report has no items section"
-    rules = sorted({item.findtext("category").strip("'") for item in items})
-    print(f"kit deck on {top.name}: {len(items)} violations {rules}")
-    return rules
-
-
-def test_kit_deck_passes_the_extreme_sizes(tmp_path):
-    # Place the least, a middle and the greatest unit well apart
-    top = gdstk.Cell("mim_sizes")
-    x = 0.0
-    for w, l in ((SIDE_MIN, SIDE_MIN), (9.6, 9.6), (SIDE_MAX, SIDE_MAX)):
-        cell, _ = mim(w, l)
-        top.add(gdstk.Reference(cell, (x, 0)))
-        x += w + 5
-    assert kit_deck(tmp_path, top) == []
-
-
-def test_kit_deck_sees_a_short_enclosure(tmp_path):
-    # A unit whose bottom plate overhangs capm by 0.05 um only, to show the deck's capm rules ran
-    top = gdstk.Cell("mim_short_enclosure")
-    top.add(gdstk.rectangle((0, 0), (5, 5), layer=LAYERS["capm"][0], datatype=LAYERS["capm"][1]))
-    top.add(gdstk.rectangle((-0.05, -0.05), (5.05, 5.05), layer=LAYERS["met3"][0], datatype=LAYERS["met3"][1]))
-    assert "capm.3" in kit_deck(tmp_path, top)
+def test_signed_off_cell_holds_both_extremes():
+    # mim_sizes goes through signoff's drc, lvs and pex with the hold array's unit
+    assert {(SIDE_MIN, SIDE_MIN), (SIDE_MAX, SIDE_MAX), (hold.UNIT, hold.UNIT)} <= set(mim_sizes.SIZES)

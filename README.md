@@ -70,6 +70,10 @@ vtc_hold holds the hold capacitors of both halves, 11 cap_mim_m3_1 units of 9.6 
 | TP, TN | analog | bottom plates of the positive and negative halves (T_P and T_N) |
 | VSS | supply | the dummies' plates and the substrate ring |
 
+### mim_sizes
+
+mim_sizes is not part of the converter. It holds one cap_mim_m3_1 unit of the least (2 um x 2 um), the hold array's (9.6 um x 9.6 um) and the greatest (30 um x 30 um) size that `fogmatch.mim` draws, each with both plates on ports (A0 to A2 on the top plates, B0 to B2 on the bottom plates). It is listed in signoff/vtc.toml so that the sign-off's DRC, LVS and extraction judge the primitive at both ends of its range.
+
 ## Layout checks
 
 `make checks` runs the library's own checks on the built layouts: the guard ring check on vtc_ramp, and the centroid and dummy ring checks on vtc_hold. You can run each of them on any GDS file:
