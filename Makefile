@@ -7,7 +7,7 @@ CONFIG := signoff/vtc.toml
 
 FIGURES := build/signoff/vtc/spec/values.csv
 
-.PHONY: all layouts netlists checks budget test clean
+.PHONY: all layouts netlists checks budget test crossings clean
 
 all: layouts netlists
 	@echo
@@ -29,8 +29,16 @@ netlists: layouts
 # Run the library's own layout checks on every built cell
 checks: layouts
 	$(PYTHON) -m fogmatch.check guard-ring build/gds/vtc_ramp.gds vtc_ramp
+	$(PYTHON) -m fogmatch.check centroid build/gds/vtc_ramp.gds vtc_ramp --gate IBIAS \
+		drain=nr:4 drain=ns:20 drain=np:4 drain=nc:4 drain=nb:4
+	$(PYTHON) -m fogmatch.check centroid build/gds/vtc_ramp.gds vtc_ramp --gate pgate drain=pr:4 drain=ps:20 drain=pn:4
 	$(PYTHON) -m fogmatch.check centroid build/gds/vtc_hold.gds vtc_hold BP:11 BN:11
 	$(PYTHON) -m fogmatch.check dummy-ring build/gds/vtc_hold.gds vtc_hold
+	$(PYTHON) -m fogmatch.check guard-ring build/gds/vtc_comparator.gds vtc_comparator
+	$(PYTHON) -m fogmatch.check centroid build/gds/vtc_comparator.gds vtc_comparator gate=INP:20 gate=INN:20
+	$(PYTHON) -m fogmatch.check centroid build/gds/vtc_comparator.gds vtc_comparator --gate a drain=a:4 drain=o1:4
+	$(PYTHON) -m fogmatch.check centroid build/gds/vtc_comparator.gds vtc_comparator --gate ICMP \
+		drain=ICMP:4 drain=tail:40 drain=o2:12
 
 # Print the sizing budget from the specification, the kit and the schematics
 budget: .venv/.installed
@@ -45,6 +53,19 @@ test: .venv/.installed layouts
 	signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 	$(PYTHON) -m vtc.budget --figures $(FIGURES)
+
+# Run each cell's shortest bench once at the crossings beyond the locked corners
+CROSSINGS := ff_hot_low ss_low_rc ff_high_rc
+CROSSING_BENCHES := ramp slope offset delay
+
+# Run them all before failing, so that one missed row hides no other
+crossings: netlists
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		echo "signoff sim signoff/crossings.toml $$bench --corner $$corner --samples 0"; \
+		signoff sim signoff/crossings.toml $$bench --corner $$corner --samples 0 \
+			| tee build/crossings/$$bench-$$corner.txt || status=1; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

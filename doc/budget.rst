@@ -37,6 +37,10 @@ MIM capacitance                sw_cap_mim_ca and sw_cap_mim_dw of parameters_cap
 Mirror ratios and gate areas   the devices of cells/vtc_ramp.spice, grouped by gate and drain
 Hold capacitor units           the side and count of the units on BP and BN in
                                cells/vtc_hold.spice (9.6 um, 11 a half), which must agree
+Comparator sizes and current   the pair (gates on INP and INN), the load (gates on a) and the
+                               bias mirror (gates on ICMP) of cells/vtc_comparator.spice; the
+                               static current is 10 uA times the bias groups' W / L over the
+                               diode's (140 uA)
 =============================  ==================================================================
 
 =============================  ===============  ===========================================================
@@ -53,11 +57,9 @@ Comparator delay               10.5 ns          the window at ss with high capac
 CLK jitter                     10 ps rms        the requirement that the datasheet will put on CLK
 Effective overdrive 2 I / gm   0.492 V (n),     operating point of cells/vtc_ramp.spice at tt, 10 uA a unit
                                0.474 V (p)
-Comparator pair                100 um2 n, load  until vtc_comparator is drawn
-                               100 um2 p at
-                               half the gm
+Load gm over pair gm           0.131            operating point of cells/vtc_comparator.spice at tt, both
+                                                inputs at 1.5 V (0.125 at ff, 0.136 at ss)
 Comparator noise               200 uV rms       differential, until the noise bench exists
-Comparator current             150 uA
 Delay stage and phases         60 uA            mean, with the bootstrap and the output drivers
 Bias coupling                  -70 dBc          its line of the error budget
 =============================  ===============  ===========================================================
@@ -86,8 +88,9 @@ HD2 at the least extracted chord            ss        -87.9 dBc   -70 dBc max   
 SFDR of the distortion lines                          67.0 dB     60 dB min      row sfdr
 Slope mismatch sigma                                  0.324 %     1 % max        row slope_mismatch_sigma
 1 % systematic plus three sigma                       1.97 %      3 % max        row slope_mismatch
-Comparator offset sigma                               1.44 mV     2 mV max       row comparator_offset
-Supply current                                        360 uA      400 uA max     row supply_current
+Comparator offset sigma                               1.242 mV    2 mV max       row comparator_offset
+Comparator current, static                            140 uA      150 uA max     row comparator_current
+Supply current                                        350 uA      400 uA max     row supply_current
 ==========================================  ========  ==========  =============  ==============================
 
 The jitter line takes the noise target from row sndr (56 dB) and subtracts the
@@ -113,8 +116,11 @@ C_H against C_H        11 units a half             0.021 %
 
 The current budget counts the branches of vtc_ramp from its schematic (50 uA
 for each ramp output and 10 uA for each of IBIAS, the p-mirror reference, the
-two cascode bias lines and IBOUT), then adds the comparator's 150 uA and 60 uA
-for the delay stage, the phases, the bootstrap and the output drivers.
+two cascode bias lines and IBOUT), then adds the comparator's static 140 uA
+from its schematic and 60 uA for the delay stage, the phases, the bootstrap and
+the output drivers. The comparator's offset sigma is the pair's, 8.2 mV um times
+the root of 2 / 100 um2 (1.16 mV), and the load's, 12 mV um times the root of
+2 / 25 um2 times the load's share of gm (0.45 mV), added in quadrature.
 
 Mismatch run
 ------------
@@ -134,6 +140,10 @@ OUTN / IBIAS (n chain)     0.183 %   0.201 %                      0.184 %
 OUTP against OUTN          0.323 %   0.394 %                      0.347 %
 =========================  ========  ===========================  ============================
 
+The comparator's offset sigma is held against row comparator_offset the same
+way. On 30 seeds of the extracted vtc_comparator, ``signoff run`` read
+1.456 mV, and the budget's 1.242 mV lies 15 % below it.
+
 The 300-seed column comes from
 ``signoff sim signoff/vtc.toml currents --samples 300``, which is not part of
 CI. The 30 fixed seeds of CI read the p chain 20 % above the budget, and the
@@ -150,5 +160,8 @@ Limits of the budget
   42 ns ramp without filter capacitors, still below the 282 uV bound.
 - The kit's cap_mim_m3_1 model is a linear capacitor, so no line covers the
   voltage coefficient of C_H.
-- The comparator, the delay stage and the phases are targets until their cells
-  are drawn. D is assumed to follow C / I exactly.
+- The delay stage and the phases are targets until their cells are drawn, and
+  the comparator's noise until the noise bench exists. The comparator's offset
+  counts the pair and the load, and leaves out the gain stage and the bias
+  mirror, whose mismatch the first stage's gain divides.
+- D is assumed to follow C / I exactly.

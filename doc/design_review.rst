@@ -32,8 +32,13 @@ Plan cases
        there from the first cell on. The other crossings stay in
        ``make characterise``, and a missing STOP or a missed limit at any of
        them must become an open row in signoff/pending.
-     - Every row of the ramp bench at ss_cold. ``make characterise`` is not
-       built yet (unbuilt:characterise).
+     - Every row of the specification and of the project at ss_cold.
+       ``make crossings`` runs each cell's shortest benches once at the
+       other three crossings (signoff/crossings.toml, doc/crossings.rst), and
+       its one missed row is open in signoff/pending
+       (crossing:ff_high_rc:comparator_delay_spread). ``make characterise``,
+       with 60 seeds and the long FFT, is not built yet
+       (unbuilt:characterise).
    * - P2
      - The bias cell of the comparator and delay stage has no defined source
        of current. A second reference diode on IBIAS would halve the ramp's
@@ -161,15 +166,19 @@ cases (X1, X2) are kept with the reason.
        delay flat within 8 ps. D grows to about 30 ns, so the window at ss
        ends near 134 ns and the track phase keeps 16 ns. The current budget
        is 350 uA (360 uA with IBOUT, case D5) against the 400 uA row.
-     - The budget's lines for the longest conversion against the window, the
-       track phase against its 15 ns floor, the comparator's offset sigma
-       from its target sizes, and the current of each branch against row
-       supply_current (vtc/budget.py, tests/test_budget.py). Row
-       comparator_offset of the offset bench comes with vtc_comparator
-       (unbuilt:offset). Rows sample_rate and sfdr of the fft bench at ss,
-       and the comparator delay that the linearity bench prints at every
-       corner, come with the whole converter (unbuilt:fft,
-       unbuilt:linearity).
+     - Row comparator_offset (offset bench, sigma of 30 seeds at tt on the
+       extracted vtc_comparator) and row comparator_offset_methods, which
+       holds the offset against a DC search for the trip point in every
+       seed. Rows comparator_delay (10.5 ns), comparator_delay_spread (20 ps)
+       and comparator_current (150 uA) of the delay bench, which runs the
+       extracted vtc_ramp, vtc_hold and vtc_comparator together from five
+       differential starts at every corner. The spread is open at ff
+       (vtc:spec:comparator_delay_spread in signoff/pending). The budget's
+       offset sigma and static current, read from cells/vtc_comparator.spice
+       and held against the sampled sigma, and its lines for the longest
+       conversion against the window and the track phase against its 15 ns
+       floor (vtc/budget.py, tests/test_budget.py). Rows sample_rate and sfdr
+       of the fft bench at ss come with the whole converter (unbuilt:fft).
    * - R7
      - At tt, in the 64-point record at 31/64 of the clock, a comparator tail
        mirrored from the IBIAS diode line, which also feeds the n-channel
@@ -183,10 +192,15 @@ cases (X1, X2) are kept with the reason.
        a gate line of its own in vtc_bias, which takes its reference from
        IBOUT (case P2). The ramp's gate lines carry MIM filter capacitors.
        The error budget has a line of -70 dB for bias coupling.
-     - Row ramp_bias_current (ramp bench) for IBOUT. The budget's SFDR line
-       counts bias coupling at -70 dBc (vtc/budget.py). vtc_bias comes as a cell
-       of its own (unbuilt:vtc_bias), and the filter capacitors with the MIM
-       unit (unbuilt:filter_caps, case D1). Row sfdr of the fft bench and a
+     - Row ramp_bias_current (ramp bench) for IBOUT. vtc_comparator takes its
+       bias as a current at its own port ICMP, through its own diode, and the
+       offset and delay benches feed that port from a source of its own. The
+       budget's SFDR line counts bias coupling at -70 dBc (vtc/budget.py).
+       vtc_bias comes as a cell of its own (unbuilt:vtc_bias), and the filter
+       capacitors with the MIM unit (unbuilt:filter_caps, case D1). The delay
+       bench shows the same coupling inside vtc_ramp: the p cascode line
+       rises by 51 mV during a 2.4 V start at ff, which is what leaves row
+       comparator_delay_spread open there. Row sfdr of the fft bench and a
        test that the comparator's bias and the ramp's gate lines are
        different nets in the extracted netlist come with the whole converter
        (unbuilt:fft, unbuilt:vtc).

@@ -107,10 +107,11 @@ mismatch_pct, 100 x (S_P - S_N) / ((S_P + S_N) / 2).
 
 These figures were taken from ``signoff sim signoff/vtc.toml slope
 --samples 0``. The unnumbered columns are runs outside CI, at the crossings
-that the operating range allows, from a configuration in build/ that includes
-signoff/vtc.toml and adds three corners: ff_hot_low (ff, 3.0 V, 85 C, low R
-and C), ss_low_rc (ss, 3.0 V, 85 C, low R and C) and ff_high_rc (ff, 3.6 V,
--40 C, high R and C). They are ff_hot, ss_low and ff_high in the table.
+that the operating range allows, from ``make crossings``, whose
+configuration signoff/crossings.toml includes signoff/vtc.toml and adds three
+corners: ff_hot_low (ff, 3.0 V, 85 C, low R and C), ss_low_rc (ss, 3.0 V,
+85 C, low R and C) and ff_high_rc (ff, 3.6 V, -40 C, high R and C). They are
+ff_hot, ss_low and ff_high in the table.
 
 =============  ======  ======  ======  =======  ======  ======  =======
 Figure         tt      ss      ff      ss_cold  ff_hot  ss_low  ff_high

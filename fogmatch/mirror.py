@@ -6,7 +6,7 @@ import gdstk
 
 from fogmatch.mos import STRAP_GAP, STRAP_HEIGHT, mos
 from fogmatch.ring import DEVICE_GAP
-from fogmatch.route import horizontal, vertical, via_stack
+from fogmatch.route import horizontal, label, vertical, via_stack
 from fogmatch.shapes import Box, Placement, placed, rect
 from fogmatch.tech import snap
 
@@ -22,6 +22,9 @@ TRACK_END = 0.2
 
 # Verticals run this far past the ring to the block edge
 EDGE_MARGIN = 1.0
+
+# Pitch of the drain verticals of a mirror without cascodes
+PIN_PITCH = 0.8
 
 
 @dataclass
@@ -97,18 +100,22 @@ def mirror(
     ring_width=0.6,
     name="mirror",
 ):
-    """A cascode current mirror of ratioed unit devices about a common centroid.
+    """A current mirror of ratioed unit devices about a common centroid.
 
     Units maps each group, named after its mirror drain net, to the widths of
     its units. A unit is two cells of two fingers, one cell in each matched
     row at point-symmetric places, so every group's gate centroid is the array
     centre. The reference group's cascode drain is tied to the mirror gates.
     The record holds the ring boxes, the space left for other devices beside
-    the cascodes, and met3 pins at the top edge.
+    the cascodes, and met3 pins at the top edge. With cascode_fingers None
+    there is no cascode row, the reference drain is tied to the gates and
+    every group's drain is its pin. Each group's drain tracks are labelled
+    with its name, which names the net in a layout check.
     """
     if kind not in ("nfet", "pfet"):
         raise ValueError(f"kind must be 'nfet' or 'pfet', not {kind!r}")
-    if reference not in units or set(outputs) != set(units) or set(cascode_fingers) != set(units):
+    cascoded = cascode_fingers is not None
+    if reference not in units or set(outputs) != set(units) or (cascoded and set(cascode_fingers) != set(units)):
         raise ValueError("units, outputs and cascode_fingers must name the same groups, reference among them")
     pattern = list(pattern) if pattern else default_pattern(units)
     for group, widths in units.items():
@@ -149,13 +156,13 @@ def mirror(
     base = rows[1].device.diff.y1 + 2 * DEVICE_GAP + ring_width
     cascodes = {}
     x = rows[0].device.strap.x0
-    for group, fingers in cascode_fingers.items():
+    for group, fingers in (cascode_fingers or {}).items():
         group_cell, device = mos(kind, cascode_w, cascode_l, fingers)
         placement = Placement(x, base)
         cell.add(placement.reference(group_cell))
         cascodes[group] = placed(device, placement)
         x = cascodes[group].diff.x1 + GROUP_GAP
-    spare_box = Box(x, base, x + spare, base + cascode_w)
+    spare_box = Box(x, base, x + spare, base + cascode_w) if cascoded else None
     span = max(length, x)
 
     # Run one drain track per group over each matched row
@@ -172,14 +179,17 @@ def mirror(
         for order, group in enumerate(units):
             y = snap(start - levels[order] if reflect else start + levels[order])
             track_y.setdefault(group, []).append(y)
-            horizontal(cell, "met2", 0, span, y)
+            track = horizontal(cell, "met2", 0, span, y)
+            label(cell, "met2", group, Box(track.x0, track.y0, track.x0 + 0.6, track.y1))
         drains = row.device.drains
         for position, group in enumerate(row.cells):
             via_stack(cell, drains[position].x, track_y[group][index], "met1", "met2")
 
     # Set the ring boxes, one around the matched rows and one around the cascodes
-    right = max(span, spare_box.x1) + DEVICE_GAP
+    right = max(span, spare_box.x1 if cascoded else span) + DEVICE_GAP
     matched = Box(-DEVICE_GAP, -DEVICE_GAP, right, rows[1].device.diff.y1 + DEVICE_GAP)
+    if not cascoded:
+        return plain_pins(cell, kind, rows, groups, reference, outputs, track_y, matched, ring_width)
     top = base + cascode_w + STRAP_GAP + STRAP_HEIGHT + DEVICE_GAP
     cascode_box = Box(matched.x0, base - DEVICE_GAP, right, top)
 
@@ -241,4 +251,27 @@ def mirror(
         extent,
         cell,
     )
+    return cell, record
+
+
+def plain_pins(cell, kind, rows, groups, reference, outputs, track_y, matched, ring_width):
+    """Carry each group's drain tracks up to the top edge of a mirror without cascodes."""
+    edge = matched.y1 + ring_width + EDGE_MARGIN
+    strap_y = rows[0].device.strap.center[1]
+    middle = snap(rows[0].device.strap.center[0])
+    count = len(track_y)
+    pins = {}
+    for index, group in enumerate(track_y):
+        x = snap(middle + (index - (count - 1) / 2) * PIN_PITCH)
+        bottom = min(track_y[group]) - 0.2
+        for y in track_y[group]:
+            via_stack(cell, x, y, "met2", "met3")
+
+        # Tie the reference drain to the gate strap between the rows
+        if group == reference:
+            via_stack(cell, x, strap_y, "met1", "met3")
+        pins.setdefault(outputs[group], []).append(vertical(cell, "met3", x, bottom, edge))
+
+    extent = Box(matched.x0 - ring_width, matched.y0 - ring_width, matched.x1 + ring_width, edge)
+    record = Mirror(kind, rows, groups, {}, [matched], None, None, (), pins, extent, cell)
     return cell, record

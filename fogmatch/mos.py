@@ -143,6 +143,20 @@ def column(cell, x, height, tie):
     return strip, li_low
 
 
+def implants(cell, kind, diff, drawn):
+    """Add the implants, the well of a p-channel row and the thick-oxide marker around a row."""
+    if kind == "nfet":
+        rect(cell, "nsdm", diff.grown(RULES["nsd.5a"]))
+        rect(cell, "hvntm", diff.grown(RULES["hvntm.3"]))
+        marker = drawn.grown(RULES["hvdifftap.22"])
+    else:
+        rect(cell, "psdm", diff.grown(RULES["psd.5a"]))
+        nwell = diff.grown(RULES["hvdifftap.17"])
+        rect(cell, "nwell", nwell)
+        marker = around([drawn.grown(RULES["hvdifftap.22"]), nwell])
+    rect(cell, "hvi", marker)
+
+
 # Widen a region between fingers of different widths, so that the step in its
 # diffusion keeps clear of the shorter gate (poly.4) and the taller part still
 # holds a contact column (hvdifftap.14, licon.5c)
@@ -268,18 +282,8 @@ def mos(kind, w, l, fingers, dummies=False, tie=0.0):
     )
     rect(cell, "npc", npc)
 
-    # Add implants and thick-oxide markers
     drawn = Box(0, -max(RULES["poly.8"], tie), length, band.y1)
-    if kind == "nfet":
-        rect(cell, "nsdm", diff.grown(RULES["nsd.5a"]))
-        rect(cell, "hvntm", diff.grown(RULES["hvntm.3"]))
-        marker = drawn.grown(RULES["hvdifftap.22"])
-    else:
-        rect(cell, "psdm", diff.grown(RULES["psd.5a"]))
-        nwell = diff.grown(RULES["hvdifftap.17"])
-        rect(cell, "nwell", nwell)
-        marker = around([drawn.grown(RULES["hvdifftap.22"]), nwell])
-    rect(cell, "hvi", marker)
+    implants(cell, kind, diff, drawn)
 
     width = widths[0] if len(set(widths)) == 1 else widths
     record = Device(kind, width, l, fingers, diff, strap, drawn, regions, gates, cell)

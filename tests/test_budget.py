@@ -1,6 +1,7 @@
 """Sizing budget tests"""
 
 import copy
+import csv
 import dataclasses
 import math
 import os
@@ -404,6 +405,49 @@ def test_hold_schematic_without_a_half_fails(tmp_path):
         budget.read_hold(tmp_path / "absent.spice")
 
 
+def test_comparator_from_the_schematic():
+    comparator = budget.read_comparator()
+    print(comparator)
+    assert comparator.pair_area == pytest.approx(100.0)
+    assert comparator.load_area == pytest.approx(25.0)
+    assert comparator.current == pytest.approx(140e-6)
+
+
+def edited_comparator(tmp_path, old, new, count=1):
+    path = tmp_path / "vtc_comparator.spice"
+    text = budget.COMPARATOR.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XMP1 o1 INP tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=5", "XMP1 o1 INP tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=6",
+     "input pair unequal"),
+    ("XMA1 a INN tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=5", "XMA1 a INN tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=6",
+     "input pair unequal"),
+    ("XMO1 o1 a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5", "XMO1 o1 a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3",
+     "load mirror unequal"),
+    ("w=2.5 l=1", "w=2.5", "no w and l"),
+    ("sky130_fd_pr__nfet_g5v0d10v5", "nokit_nfet", "is not a kit device line"),
+])
+def test_garbled_comparator_schematic_fails(tmp_path, old, new, message):
+    path = edited_comparator(tmp_path, old, new)
+    with pytest.raises(BudgetError, match=message):
+        budget.read_comparator(path)
+    assert budget.main(["--comparator", str(path)]) == 2
+
+
+def test_comparator_schematic_without_its_diode_fails(tmp_path):
+    path = tmp_path / "vtc_comparator.spice"
+    lines = [line for line in budget.COMPARATOR.read_text().splitlines() if not line.startswith("XMB")]
+    path.write_text("\n".join(lines))
+    with pytest.raises(BudgetError, match="no ICMP diode"):
+        budget.read_comparator(path)
+    with pytest.raises(BudgetError, match="is missing"):
+        budget.read_comparator(tmp_path / "absent.spice")
+
+
 # Budget against the mismatch run
 
 def samples(mean, relative_sigma, count=30):
@@ -414,12 +458,13 @@ def samples(mean, relative_sigma, count=30):
             for index, value in enumerate(raw)]
 
 
-def figures_for(plan, source_factor, sink_factor):
+def figures_for(plan, source_factor, sink_factor, offset_factor=1.0):
     return {
         "ramp_source_gain_mc": samples(5.0, plan.chain_sigma(plan.design.source_chain) * source_factor),
         "ramp_sink_gain_mc": samples(5.0, plan.chain_sigma(plan.design.sink_chain) * sink_factor),
         "ramp_source_rout": [("tt", 139.0), ("ss", 62.0)],
         "ramp_sink_rout": [("tt", 83.0), ("ff", 95.0)],
+        "comparator_offset": [("tt, sigma of 30 samples", plan.offset_sigma() * 1e3 * offset_factor)],
     }
 
 
@@ -439,6 +484,29 @@ def test_agreement_just_inside_and_past(inputs, factor, holds):
         other = lines[1] if source_factor != 1.0 else lines[0]
         assert changed.holds == holds
         assert other.holds
+
+
+@pytest.mark.parametrize("factor, holds", [
+    (1 / 1.299, True),   # budget 29.9 % above the run
+    (1 / 1.301, False),  # budget 30.1 % above the run
+    (1 / 0.701, True),   # budget 29.9 % below the run
+    (1 / 0.699, False),  # budget 30.1 % below the run
+])
+def test_offset_agreement_just_inside_and_past(inputs, factor, holds):
+    plan = Budget(*inputs)
+    line = budget.offset_lines(plan, figures_for(plan, 1.0, 1.0, factor))[0]
+    print(*line.cells())
+    assert line.holds == holds
+
+
+@pytest.mark.parametrize("entries", [[], [("tt, sigma of 30 samples", 1.4), ("ss, sigma of 30 samples", 1.5)],
+                                     [("tt sample 1", 1.4)]])
+def test_offset_sigma_must_be_one(inputs, entries):
+    plan = Budget(*inputs)
+    figures = figures_for(plan, 1.0, 1.0)
+    figures["comparator_offset"] = entries
+    with pytest.raises(BudgetError, match="sigmas of comparator_offset, not one"):
+        budget.offset_lines(plan, figures)
 
 
 def test_least_extracted_rout_is_kept(inputs):
@@ -484,9 +552,11 @@ def test_figures_file_round_trip(inputs, tmp_path):
     plan = Budget(*inputs)
     figures = figures_for(plan, 1.1, 0.9)
     path = tmp_path / "values.csv"
-    rows = ["row,where,value,unit,netlist"]
-    rows += [f"{row},{where},{value!r},,layout" for row, entries in figures.items() for where, value in entries]
-    path.write_text("\n".join(rows) + "\n")
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["row", "where", "value", "unit", "netlist"])
+        writer.writerows([row, where, repr(value), "", "layout"] for row, entries in figures.items()
+                         for where, value in entries)
     assert budget.read_figures(path) == figures
     assert budget.main(["--figures", str(path)]) == 0
 
@@ -541,3 +611,30 @@ print n_overdrive p_overdrive
     overdrive = Design().effective_overdrive
     assert abs(figures["n_overdrive"]) == pytest.approx(overdrive["nfet"], rel=0.01)
     assert abs(figures["p_overdrive"]) == pytest.approx(overdrive["pfet"], rel=0.01)
+
+
+def test_comparator_against_the_operating_point(tmp_path):
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    deck = f"""* vtc_comparator operating point at tt
+.lib {library} tt
+.include {budget.COMPARATOR}
+Vdd VDD 0 3.3
+Icmp VDD icmp 10u
+Vp inp 0 1.5
+Vn inn 0 1.5
+X1 VDD 0 icmp inp inn stop vtc_comparator
+.control
+op
+let gm_ratio = 4*@m.x1.xml1.msky130_fd_pr__pfet_g5v0d10v5[gm]/(20*@m.x1.xma1.msky130_fd_pr__nfet_g5v0d10v5[gm])
+let current_ua = -1e6*i(vdd)
+print gm_ratio current_ua
+.endc
+.end
+"""
+    _, figures = run_deck(tmp_path, "deck.sp", deck)
+    design = Design()
+    comparator = budget.read_comparator()
+    assert figures["gm_ratio"] == pytest.approx(design.load_gm_ratio, rel=0.02)
+
+    # The mirror ratio leaves out the channel-length modulation of the tail and gain stage
+    assert figures["current_ua"] == pytest.approx(comparator.current * 1e6, rel=0.03)

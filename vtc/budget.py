@@ -16,6 +16,7 @@ LIMITS = ROOT / "signoff" / "vtc.limits.toml"
 CONFIG = ROOT / "signoff" / "vtc.toml"
 SCHEMATIC = ROOT / "cells" / "vtc_ramp.spice"
 HOLD = ROOT / "cells" / "vtc_hold.spice"
+COMPARATOR = ROOT / "cells" / "vtc_comparator.spice"
 MODELS = Path("sky130A") / "libs.tech" / "combined" / "continuous"
 
 BOLTZMANN = 1.380649e-23
@@ -256,25 +257,29 @@ class Group:
         return sum(width / length for width, length in self.devices)
 
 
-def read_mirrors(path=SCHEMATIC):
-    """Collect the mirror devices of each drain net of the vtc_ramp schematic."""
+def device_lines(path):
+    """Yield the number, nets, kind and w and l of every kit device line of a schematic."""
     text = read_text(path)
     kinds = {model: kind for kind, model in MODEL_NAMES.items()}
-    mirror_gates = {"nfet": ("IBIAS", "VSS"), "pfet": ("pgate", "VDD")}
-    groups = {}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
             continue
         if len(words) < 6 or words[5] not in kinds:
             raise BudgetError(f"{path}:{number} is not a kit device line: {line.strip()}")
-        _, drain, gate, source, _, model = words[:6]
         sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
         try:
             width, length = float(sizes["w"]), float(sizes["l"])
         except (KeyError, ValueError) as error:
             raise BudgetError(f"{path}:{number} has no w and l: {line.strip()}") from error
-        kind = kinds[model]
+        yield number, words[1:4], kinds[words[5]], width, length
+
+
+def read_mirrors(path=SCHEMATIC):
+    """Collect the mirror devices of each drain net of the vtc_ramp schematic."""
+    mirror_gates = {"nfet": ("IBIAS", "VSS"), "pfet": ("pgate", "VDD")}
+    groups = {}
+    for _, (drain, gate, source), kind, width, length in device_lines(path):
         if (gate, source) != mirror_gates[kind] or drain == gate:
             continue
         groups.setdefault((kind, drain), Group(kind, drain)).devices.append((width, length))
@@ -307,6 +312,39 @@ def read_hold(path=HOLD):
     if len(sizes) != 1 or len({side for size in sizes for side in size}) != 1:
         raise BudgetError(f"{path} has units of more than one size, or units that are not square: {sorted(sizes)}")
     return sizes.pop()[0], counts["BP"]
+
+
+@dataclass
+class Comparator:
+    pair_area: float
+    load_area: float
+    current: float
+
+
+def read_comparator(path=COMPARATOR, icmp=10e-6):
+    """Read the pair and load gate areas and the bias currents from the vtc_comparator schematic.
+
+    The bias mirror copies ICMP into the tail and the gain stage in the
+    ratio of its groups' W/L, so the comparator draws ICMP times the sum of
+    the groups' strengths over the diode's.
+    """
+    pair = {"INP": 0.0, "INN": 0.0}
+    load = {"a": 0.0, "o1": 0.0}
+    bias = {}
+    for _, (drain, gate, source), kind, width, length in device_lines(path):
+        if kind == "nfet" and gate in pair and source == "tail":
+            pair[gate] += width * length
+        elif kind == "pfet" and gate == "a" and drain in load and source == "VDD":
+            load[drain] += width * length
+        elif kind == "nfet" and gate == "ICMP" and source == "VSS":
+            bias[drain] = bias.get(drain, 0.0) + width / length
+    for name, areas in (("input pair", pair), ("load mirror", load)):
+        if 0 in areas.values() or len(set(areas.values())) != 1:
+            raise BudgetError(f"{path} gives the {name} unequal or missing halves {areas}")
+    if "ICMP" not in bias or len(bias) < 2:
+        raise BudgetError(f"{path} has no ICMP diode with mirror outputs, only {sorted(bias)}")
+    current = icmp * sum(bias.values()) / bias["ICMP"]
+    return Comparator(pair["INP"], load["a"], current)
 
 
 # Design inputs
@@ -348,14 +386,19 @@ class Design:
     effective_overdrive: dict = field(default_factory=lambda: {"nfet": 0.492, "pfet": 0.474})
     gamma: float = 2 / 3
 
-    # Comparator targets until vtc_comparator is drawn
+    # Comparator noise target, and the pair and load of vtc_comparator; the
+    # areas and the current come from its schematic
     comparator_noise: float = 200e-6
     pair_kind: str = "nfet"
     pair_area: float = 100.0
     load_kind: str = "pfet"
-    load_area: float = 100.0
-    load_gm_ratio: float = 0.5
-    comparator_current: float = 150e-6
+    load_area: float = 25.0
+    comparator_current: float = 140e-6
+
+    # g_m of a load half over g_m of a pair half in the operating point of
+    # cells/vtc_comparator.spice at tt with both inputs at 1.5 V (0.125 at ff
+    # and 0.136 at ss)
+    load_gm_ratio: float = 0.131
 
     # Other blocks' mean current and the error budget's distortion lines
     phases_current: float = 60e-6
@@ -655,7 +698,9 @@ class Budget:
         lines.append(Line("systematic plus three sigma", systematic + 300 * self.slope_sigma(),
                           spec.bound("slope_mismatch", "max"), "max", "%", 1, "mismatch", "row slope_mismatch"))
         lines.append(Line("comparator offset sigma", self.offset_sigma(), spec.bound("comparator_offset", "max"),
-                          "max", "mV", 1e-3, "mismatch", "target sizes"))
+                          "max", "mV", 1e-3, "mismatch", "vtc_comparator"))
+        lines.append(Line("comparator current", design.comparator_current, spec.bound("comparator_current", "max"),
+                          "max", "uA", 1e-6, "static", "vtc_comparator"))
 
         # Current budget
         total = 0.0
@@ -663,10 +708,10 @@ class Budget:
             current = self.branch_current(kind, drain)
             total += current
             lines.append(part(f"  {name}", current, "uA", 1e-6, "", "vtc_ramp"))
-        for name, current in (("comparator and its bias", design.comparator_current),
-                              ("delay stage, phases, bootstrap, drivers", design.phases_current)):
+        for name, current, source in (("comparator and its bias", design.comparator_current, "vtc_comparator"),
+                                      ("delay stage, phases, bootstrap, drivers", design.phases_current, "target")):
             total += current
-            lines.append(part(f"  {name}", current, "uA", 1e-6, "", "target"))
+            lines.append(part(f"  {name}", current, "uA", 1e-6, "", source))
         lines.append(Line("supply current", total, spec.bound("supply_current", "max"), "max", "uA", 1e-6,
                           "", "row supply_current"))
         return lines
@@ -714,6 +759,18 @@ def compare_lines(budget, figures):
     return lines
 
 
+def offset_lines(budget, figures):
+    """Budget offset sigma against the sampled sigma of the comparator_offset row."""
+    values = [value for where, value in figures.get("comparator_offset", []) if "sigma of" in where]
+    if len(values) != 1:
+        raise BudgetError(f"the figures hold {len(values)} sigmas of comparator_offset, not one")
+    simulated = values[0]
+    calculated = budget.offset_sigma() * 1e3
+    spread = MONTE_CARLO_AGREEMENT * simulated
+    return [Line("comparator offset sigma, budget against comparator_offset", abs(calculated - simulated), spread,
+                 "max", "mV", 1, f"{calculated:.3f} vs {simulated:.3f}", "30 % of the sampled sigma")]
+
+
 def measured_lines(budget, figures):
     """HD2 at the least extracted output resistance of any corner."""
     values = []
@@ -744,22 +801,27 @@ def main(arguments=None):
     parser.add_argument("--config", default=CONFIG, type=Path)
     parser.add_argument("--schematic", default=SCHEMATIC, type=Path)
     parser.add_argument("--hold", default=HOLD, type=Path, help="vtc_hold schematic, for the units of C_H")
+    parser.add_argument("--comparator", default=COMPARATOR, type=Path,
+                        help="vtc_comparator schematic, for the pair and load areas and the bias currents")
     parser.add_argument("--figures", type=Path, help="values.csv of a sign-off run, for the measured lines")
     options = parser.parse_args(arguments)
 
     try:
-        paths = (options.limits, options.config, options.schematic, options.hold)
+        paths = (options.limits, options.config, options.schematic, options.hold, options.comparator)
         print(f"reading {', '.join(shown(path) for path in paths)}", flush=True)
         spec = read_spec(options.limits, options.config)
         kit = read_kit()
         mirrors = read_mirrors(options.schematic)
         side, units = read_hold(options.hold)
-        budget = Budget(spec, kit, mirrors, Design(unit_side=side, units=units))
+        comparator = read_comparator(options.comparator)
+        design = Design(unit_side=side, units=units, pair_area=comparator.pair_area,
+                        load_area=comparator.load_area, comparator_current=comparator.current)
+        budget = Budget(spec, kit, mirrors, design)
         lines = budget.lines()
         if options.figures:
             print(f"reading {shown(options.figures)}", flush=True)
             figures = read_figures(options.figures)
-            lines += measured_lines(budget, figures) + compare_lines(budget, figures)
+            lines += measured_lines(budget, figures) + compare_lines(budget, figures) + offset_lines(budget, figures)
     except BudgetError as error:
         print(f"budget: error: {error}", file=sys.stderr)
         return 2

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from vtc import hold, mim_sizes, ramp
+from vtc import comparator, hold, mim_sizes, ramp
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gds"
@@ -14,6 +14,7 @@ OUTPUT = ROOT / "build" / "gds"
 CELLS = [
     ramp.build,
     hold.build,
+    comparator.build,
     mim_sizes.build,
 ]
 

@@ -218,13 +218,12 @@ def build():
                 reach[net].append(x)
     check_channel(columns)
 
-    # Run the channel tracks, the ports' out to the left edge for their labels
+    # Run the channel tracks, the ports' out to the left edge, and label every net on its track
     left = min(sink.extent.x0, source.extent.x0)
     for net, xs in reach.items():
         start = left if net in PORTS else min(xs) - 0.3
         track = horizontal(top, "met2", start, max(xs) + 0.3, track_y[net])
-        if net in PORTS:
-            label(top, "met2", net, Box(track.x0, track.y0, track.x0 + 1.0, track.y1))
+        label(top, "met2", net, Box(track.x0, track.y0, track.x0 + 1.0, track.y1))
 
     # Label the supplies on their rings
     label(top, "met1", "VSS", walls(sink.boxes[0], RING_WIDTH)["bottom"])

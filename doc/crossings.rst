@@ -1,0 +1,50 @@
+Crossings
+=========
+
+The specification signs the converter off at tt, ss (3.0 V, 85 C, high R and
+C) and ff (3.6 V, -40 C, low R and C), and signoff/vtc.toml adds ss_cold (ss,
+3.0 V, -40 C, high R and C). The operating range of 3.0 V to 3.6 V and -40 C
+to 85 C allows three more crossings, which ``make crossings`` runs once,
+outside CI, with each cell's shortest benches on the extracted netlists:
+
+============  =======  ======  =====  ======
+Corner        Process  VDD     Temp   R, C
+============  =======  ======  =====  ======
+ff_hot_low    ff       3.0 V   85 C   low
+ss_low_rc     ss       3.0 V   85 C   low
+ff_high_rc    ff       3.6 V   -40 C  high
+============  =======  ======  =====  ======
+
+The corners are in signoff/crossings.toml, which includes signoff/vtc.toml.
+For each corner and each bench, the target runs
+
+.. code-block:: text
+
+   signoff sim signoff/crossings.toml BENCH --corner CORNER --samples 0
+
+and leaves the output in build/crossings/BENCH-CORNER.txt. It runs every
+bench before it fails, so that one missed row hides no other.
+
+Results
+-------
+
+These figures are from ``make crossings`` on the cells of this release.
+
+=================================  ==========  ==========  ==========  ==========
+Figure                             ff_hot_low  ss_low_rc   ff_high_rc  Limit
+=================================  ==========  ==========  ==========  ==========
+ramp bench rows met                13 of 13    13 of 13    13 of 13
+slope mismatch_pct, no mismatch    0.057 %     0.056 %     0.055 %
+offset_mv, no mismatch             -0.36 mV    -0.24 mV    -0.11 mV
+method_gap_mv                      0.014 mV    0.026 mV    0.001 mV    0.3 mV
+comparator_delay                   7.05 ns     7.69 ns     5.74 ns     10.5 ns
+comparator_delay_spread            5.8 ps      6.1 ps      20.6 ps     20 ps
+comparator_current                 115.4 uA    112.8 uA    110.7 uA    150 uA
+=================================  ==========  ==========  ==========  ==========
+
+Every cell works at every crossing, and STOP comes at every start. The delay
+spread at ff_high_rc misses its row by 0.6 ps. Its five delays are 5.7170,
+5.7236, 5.7289, 5.7338 and 5.7377 ns, the same steady growth with the start as
+at ff, where the row misses too (doc/vtc_comparator.rst gives the cause, the
+drift of the p cascode gate line of vtc_ramp during the ramp). Both cases are
+listed in signoff/pending until the ramp's filter capacitors are built.
