@@ -46,5 +46,6 @@ Every cell works at every crossing, and STOP comes at every start. The delay
 spread at ff_high_rc misses its row by 0.6 ps. Its five delays are 5.7170,
 5.7236, 5.7289, 5.7338 and 5.7377 ns, the same steady growth with the start as
 at ff, where the row misses too (doc/vtc_comparator.rst gives the cause, the
-drift of the p cascode gate line of vtc_ramp during the ramp). Both cases are
-listed in signoff/pending until the ramp's filter capacitors are built.
+drift of the p cascode gate line of vtc_ramp during the ramp). Both figures
+stand in the row vtc:spec:comparator_delay_spread of signoff/pending until the
+ramp's filter capacitors are built.

@@ -35,8 +35,8 @@ Plan cases
      - Every row of the specification and of the project at ss_cold.
        ``make crossings`` runs each cell's shortest benches once at the
        other three crossings (signoff/crossings.toml, doc/crossings.rst), and
-       its one missed row is open in signoff/pending
-       (crossing:ff_high_rc:comparator_delay_spread). ``make characterise``,
+       its one missed row, the delay spread at ff_high_rc, is open in
+       signoff/pending (vtc:spec:comparator_delay_spread). ``make characterise``,
        with 60 seeds and the long FFT, is not built yet
        (unbuilt:characterise).
    * - P2

@@ -100,13 +100,15 @@ def devices(name, specs):
     return Block(cell, box, pins, edge)
 
 
-def bias_mirror():
+def plain_mirror(kind, units, l, reference, name):
+    """A mirror without cascodes in a guard ring of its kind, with each group's drain as its pin."""
     cell, record = mirror(
-        "nfet", BIAS_UNITS, BIAS_L, None, None, None, "ICMP",
-        {net: net for net in BIAS_UNITS}, None, ring_width=RING_WIDTH, name="vtc_comparator_bias",
+        kind, units, l, None, None, None, reference,
+        {net: net for net in units}, None, ring_width=RING_WIDTH, name=name,
     )
-    block = gdstk.Cell("vtc_comparator_bias_ring")
-    block.add(gdstk.Reference(cell), gdstk.Reference(guard_ring("p", record.boxes[0], RING_WIDTH)[0]))
+    block = gdstk.Cell(f"{name}_ring")
+    ring = guard_ring("p" if kind == "nfet" else "n", record.boxes[0], RING_WIDTH)[0]
+    block.add(gdstk.Reference(cell), gdstk.Reference(ring))
     return Block(block, record.boxes[0], record.pins, record.extent.y1)
 
 
@@ -118,16 +120,6 @@ def input_pair():
     for role, boxes in record.pins.items():
         pins.setdefault(PAIR_NETS[role], []).extend(boxes)
     return Block(block, record.box, pins, record.extent.y1)
-
-
-def load_mirror():
-    cell, record = mirror(
-        "pfet", LOAD_UNITS, LOAD_L, None, None, None, "a",
-        {net: net for net in LOAD_UNITS}, None, ring_width=RING_WIDTH, name="vtc_comparator_load",
-    )
-    block = gdstk.Cell("vtc_comparator_load_ring")
-    block.add(gdstk.Reference(cell), gdstk.Reference(guard_ring("n", record.boxes[0], RING_WIDTH)[0]))
-    return Block(block, record.boxes[0], record.pins, record.extent.y1)
 
 
 def side(name, blocks):
@@ -177,11 +169,20 @@ def build():
 
     # Draw the n side and the p side, each with its rings in one row
     n_cell, n_rings, n_pins, n_edge = side(
-        "vtc_comparator_n", [bias_mirror(), input_pair(), devices("vtc_comparator_n_devices", N_DEVICES)]
+        "vtc_comparator_n",
+        [
+            plain_mirror("nfet", BIAS_UNITS, BIAS_L, "ICMP", "vtc_comparator_bias"),
+            input_pair(),
+            devices("vtc_comparator_n_devices", N_DEVICES),
+        ],
     )
     cover(n_cell, n_rings, [("hvi", RULES["hvdifftap.22"])])
     p_cell, p_rings, p_pins, p_edge = side(
-        "vtc_comparator_p", [load_mirror(), devices("vtc_comparator_p_devices", P_DEVICES)]
+        "vtc_comparator_p",
+        [
+            plain_mirror("pfet", LOAD_UNITS, LOAD_L, "a", "vtc_comparator_load"),
+            devices("vtc_comparator_p_devices", P_DEVICES),
+        ],
     )
     cover(p_cell, p_rings, [("nwell", RULES["hvdifftap.19"]), ("hvi", RULES["hvdifftap.19"])])
 
