@@ -3,8 +3,11 @@
 import re
 import shutil
 import subprocess
+import tomllib
+from pathlib import Path
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+SIGNOFF = Path(__file__).resolve().parent.parent / "signoff"
 
 
 def run_deck(tmp_path, name, deck):
@@ -28,3 +31,12 @@ def run_bench(tmp_path, bench, cell, vdd=3.3):
     """Run a bench deck on a stand-in cell."""
     title, body = bench.read_text().split("\n", 1)
     return run_deck(tmp_path, bench.name, f"{title}\n.param vdd={vdd}\n{cell}\n{body}")
+
+
+def spec_row(name):
+    """A row of the specification or of the project's configuration, by name."""
+    rows = {}
+    for path in ["vtc.limits.toml", "vtc.toml"]:
+        with open(SIGNOFF / path, "rb") as handle:
+            rows |= {entry["name"]: entry for entry in tomllib.load(handle).get("spec", [])}
+    return rows[name]

@@ -1,12 +1,11 @@
 """Delay bench measurement tests"""
 
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
 
-from bench_runner import run_bench as run_deck
+from bench_runner import run_bench as run_deck, spec_row as row
 from cases.comparator_bench_cases import PORTS, SLOPE, comparator, hold, ramp
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,14 +28,6 @@ def cell(**values):
 def skewed(delay, skew):
     """Comparator values for a delay that is delay at the first start and grows by skew per volt of start."""
     return {"delay": delay - skew * STARTS[0], "start_skew": SLOPE * skew}
-
-
-def row(name):
-    rows = {}
-    for path in ["vtc.limits.toml", "vtc.toml"]:
-        with open(ROOT / "signoff" / path, "rb") as handle:
-            rows |= {entry["name"]: entry for entry in tomllib.load(handle).get("spec", [])}
-    return rows[name]
 
 
 def test_known_delay(tmp_path):

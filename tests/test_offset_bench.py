@@ -1,12 +1,11 @@
 """Offset bench measurement tests"""
 
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
 
-from bench_runner import run_bench as run_deck
+from bench_runner import run_bench as run_deck, spec_row as row
 from cases.comparator_bench_cases import PORTS, comparator
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,14 +15,6 @@ FIGURES = ["offset_mv", "hysteresis_mv", "dc_offset_mv", "method_gap_mv"]
 
 def run_bench(tmp_path, cell):
     return run_deck(tmp_path, BENCH, cell)
-
-
-def row(name):
-    rows = {}
-    for path in ["vtc.limits.toml", "vtc.toml"]:
-        with open(ROOT / "signoff" / path, "rb") as handle:
-            rows |= {entry["name"]: entry for entry in tomllib.load(handle).get("spec", [])}
-    return rows[name]
 
 
 @pytest.mark.parametrize("offset", [1e-3, -1e-3])
