@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
+from fogmatch.errors import ParameterError
 from fogmatch.mim import mim
 from fogmatch.route import horizontal, label, vertical, via_stack
 from fogmatch.shapes import Box
@@ -90,17 +91,17 @@ def common_centroid(counts, rows):
     and columns. The pattern lists rows from the top, as cap_array takes it.
     """
     if not counts:
-        raise ValueError("no net to place")
+        raise ParameterError("no net to place")
     for key, count in counts.items():
         if key == DUMMY or not isinstance(key, str) or len(key) != 1:
-            raise ValueError(f"net key {key!r} must be one character other than {DUMMY!r}")
+            raise ParameterError(f"net key {key!r} must be one character other than {DUMMY!r}")
         if not isinstance(count, int) or isinstance(count, bool) or count < 1:
-            raise ValueError(f"net {key} needs a positive whole number of units, not {count!r}")
+            raise ParameterError(f"net {key} needs a positive whole number of units, not {count!r}")
     if not isinstance(rows, int) or isinstance(rows, bool) or rows < 1:
-        raise ValueError(f"rows = {rows!r} is not a positive whole number")
+        raise ParameterError(f"rows = {rows!r} is not a positive whole number")
     odd = [key for key, count in counts.items() if count % 2]
     if odd and rows % 2 == 0:
-        raise ValueError(f"nets {odd} have odd counts, which share a centroid only on an odd number of rows")
+        raise ParameterError(f"nets {odd} have odd counts, which share a centroid only on an odd number of rows")
 
     # Take the narrowest grid with room, odd in both directions where a count is odd
     columns = -(-sum(counts.values()) // rows)
@@ -115,7 +116,7 @@ def common_centroid(counts, rows):
     # A single unit can only sit at the centre, and so can only one of them
     singles = [key for key in odd if counts[key] == 1]
     if len(singles) > 1:
-        raise ValueError(f"nets {singles} have one unit each, and only one of them can sit at the centre")
+        raise ParameterError(f"nets {singles} have one unit each, and only one of them can sit at the centre")
 
     # The centre goes to a single unit, or else to an odd net left over from the couples below
     waiting = [key for key in odd if key not in singles]
@@ -128,7 +129,7 @@ def common_centroid(counts, rows):
     while waiting:
         triple = zero_triple(free)
         if triple is None:
-            raise ValueError(f"no room for the odd counts of {waiting} on {rows} x {columns} units")
+            raise ParameterError(f"no room for the odd counts of {waiting} on {rows} x {columns} units")
         for key, group in ((waiting.pop(0), triple), (waiting.pop(0), [mirrored(cell) for cell in triple])):
             placed[key] += group
             free -= set(group)
@@ -139,7 +140,7 @@ def common_centroid(counts, rows):
     wanted = {key: (count - len(placed[key])) // 2 for key, count in counts.items()}
     wanted[DUMMY] = len(pairs) - sum(wanted.values())
     if wanted[DUMMY] < 0:
-        raise ValueError(f"{sum(counts.values())} units do not fit on {rows} x {columns} units")
+        raise ParameterError(f"{sum(counts.values())} units do not fit on {rows} x {columns} units")
     given = {key: 0 for key in wanted}
     placed[DUMMY] = [(0, 0)] if (0, 0) in cells and centre is None else []
     for pair in pairs:
@@ -160,16 +161,16 @@ def common_centroid(counts, rows):
 def grid(pattern, nets):
     """Check the pattern and surround it with a ring of dummies, bottom row first."""
     if not pattern or any(len(row) != len(pattern[0]) for row in pattern) or not pattern[0]:
-        raise ValueError("the pattern must be a non-empty list of rows of equal length")
+        raise ParameterError("the pattern must be a non-empty list of rows of equal length")
     for row in pattern:
         for key in row:
             if key != DUMMY and key not in nets:
-                raise ValueError(f"unit key {key!r} is neither a net key {sorted(nets)} nor the dummy {DUMMY!r}")
+                raise ParameterError(f"unit key {key!r} is neither a net key {sorted(nets)} nor the dummy {DUMMY!r}")
     for key in nets:
         if key == DUMMY:
-            raise ValueError(f"{DUMMY!r} is kept for dummies")
+            raise ParameterError(f"{DUMMY!r} is kept for dummies")
         if not any(key in row for row in pattern):
-            raise ValueError(f"net key {key!r} has no unit in the pattern")
+            raise ParameterError(f"net key {key!r} has no unit in the pattern")
     width = len(pattern[0]) + 2
     rows = [DUMMY * width]
     rows += [DUMMY + row + DUMMY for row in reversed(pattern)]
@@ -204,7 +205,7 @@ def cap_array(
     buses carry their nets' names.
     """
     if column_gap < RULES["capm.11"] + RULES["capm.3"] - 1e-9:
-        raise ValueError(f"column_gap = {column_gap} um leaves less than capm.11 from a capm to its neighbour's met3")
+        raise ParameterError(f"column_gap = {column_gap} um leaves less than capm.11 from a capm to its neighbour's met3")
     rows = grid(pattern, nets)
     plates = dict(nets)
     plates[DUMMY] = (dummy_net, dummy_net)
@@ -213,16 +214,16 @@ def cap_array(
     left = list(left) if left is not None else every
     right = list(right)
     if sorted(order) != sorted(every):
-        raise ValueError(f"order {order} must name each of {every} once")
+        raise ParameterError(f"order {order} must name each of {every} once")
     for side in (left, right):
         if len(set(side)) != len(side) or not set(side) <= set(every):
-            raise ValueError(f"bus lists name nets of {every} at most once a side")
+            raise ParameterError(f"bus lists name nets of {every} at most once a side")
     unplaced = set(every) - set(left) - set(right)
     if unplaced:
-        raise ValueError(f"no bus for {sorted(unplaced)}")
+        raise ParameterError(f"no bus for {sorted(unplaced)}")
     for key in downward:
         if key not in nets:
-            raise ValueError(f"downward names {key!r}, which is no net key")
+            raise ParameterError(f"downward names {key!r}, which is no net key")
 
     unit_cell, unit = mim(w, l)
     cell = gdstk.Cell(name)

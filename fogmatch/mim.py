@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import gdstk
 
+from fogmatch.errors import ParameterError
 from fogmatch.mos import tag
 from fogmatch.shapes import Box, rect
 from fogmatch.tech import RULES, on_grid, snap
@@ -39,14 +40,14 @@ def check_size(w, l):
     """Refuse sides the kit does not allow for one unit."""
     for name, value in (("w", w), ("l", l)):
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-            raise ValueError(f"{name} = {value!r} is not a length in um")
+            raise ParameterError(f"{name} = {value!r} is not a length in um")
         if value < SIDE_MIN - 1e-9 or value > SIDE_MAX + 1e-9:
-            raise ValueError(
+            raise ParameterError(
                 f"{name} = {value} um is outside {SIDE_MIN:g} um to {SIDE_MAX:g} um, "
                 f"the sides the kit allows for one {MODEL}"
             )
         if not on_grid(value):
-            raise ValueError(f"{name} = {value} um is off the 5 nm grid")
+            raise ParameterError(f"{name} = {value} um is off the 5 nm grid")
 
 
 def via3_positions(low, high):

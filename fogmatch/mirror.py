@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
+from fogmatch.errors import ParameterError
 from fogmatch.mos import STRAP_GAP, STRAP_HEIGHT, mos
 from fogmatch.ring import DEVICE_GAP
 from fogmatch.route import horizontal, label, vertical, via_stack
@@ -113,14 +114,14 @@ def mirror(
     with its name, which names the net in a layout check.
     """
     if kind not in ("nfet", "pfet"):
-        raise ValueError(f"kind must be 'nfet' or 'pfet', not {kind!r}")
+        raise ParameterError(f"kind must be 'nfet' or 'pfet', not {kind!r}")
     cascoded = cascode_fingers is not None
     if reference not in units or set(outputs) != set(units) or (cascoded and set(cascode_fingers) != set(units)):
-        raise ValueError("units, outputs and cascode_fingers must name the same groups, reference among them")
+        raise ParameterError("units, outputs and cascode_fingers must name the same groups, reference among them")
     pattern = list(pattern) if pattern else default_pattern(units)
     for group, widths in units.items():
         if pattern.count(group) != len(widths):
-            raise ValueError(f"pattern holds {pattern.count(group)} cells of {group}, not {len(widths)}")
+            raise ParameterError(f"pattern holds {pattern.count(group)} cells of {group}, not {len(widths)}")
 
     cell = gdstk.Cell(name)
     tie = DEVICE_GAP + ring_width / 2
@@ -171,7 +172,7 @@ def mirror(
     count = len(units)
     step = (narrowest - 2 * TRACK_MARGIN) / max(1, count - 1)
     if count > 1 and step < TRACK_PITCH:
-        raise ValueError(f"{count} drain tracks do not fit over fingers {narrowest} um wide")
+        raise ParameterError(f"{count} drain tracks do not fit over fingers {narrowest} um wide")
     levels = [TRACK_MARGIN + index * step for index in range(count)]
     for index, row in enumerate(rows):
         reflect = index == 1

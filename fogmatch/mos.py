@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
+from fogmatch.errors import ParameterError
 from fogmatch.shapes import Box, around, rect
 from fogmatch.tech import DEVICES, RULES, on_grid
 
@@ -95,22 +96,22 @@ class Device:
 
 def check_parameters(kind, widths, l, fingers, dummies):
     if kind not in DEVICES:
-        raise ValueError(f"kind must be one of {', '.join(sorted(DEVICES))}, not {kind!r}")
+        raise ParameterError(f"kind must be one of {', '.join(sorted(DEVICES))}, not {kind!r}")
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
-        raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+        raise ParameterError(f"fingers must be a whole number of at least 1, not {fingers!r}")
     if len(widths) != fingers:
-        raise ValueError(f"w must be one width or one per finger, not {len(widths)} for {fingers} fingers")
+        raise ParameterError(f"w must be one width or one per finger, not {len(widths)} for {fingers} fingers")
     limits = DEVICES[kind]
     checks = [("w", width, limits["w_min"]) for width in widths] + [("l", l, limits["l_min"])]
     for name, value, least in checks:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value < least - 1e-9:
-            raise ValueError(f"{name} = {value} um is below the thick-oxide minimum of {least} um for {kind}")
+            raise ParameterError(f"{name} = {value} um is below the thick-oxide minimum of {least} um for {kind}")
         if not on_grid(value):
-            raise ValueError(f"{name} = {value} um is off the 5 nm drawing grid")
+            raise ParameterError(f"{name} = {value} um is off the 5 nm drawing grid")
     if l > limits["l_max"] + 1e-9:
-        raise ValueError(f"l = {l} um is above {limits['l_max']} um, the longest that the kit's models of {kind} cover")
+        raise ParameterError(f"l = {l} um is above {limits['l_max']} um, the longest that the kit's models of {kind} cover")
     if dummies and fingers % 2:
-        raise ValueError(f"fingers must be even with dummies, so that both row ends are sources, not {fingers}")
+        raise ParameterError(f"fingers must be even with dummies, so that both row ends are sources, not {fingers}")
 
 
 def spread(low, high, size, pitch):

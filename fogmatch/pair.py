@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 import gdstk
 
+from fogmatch.errors import ParameterError
 from fogmatch.mirror import EDGE_MARGIN, TRACK_PITCH, Group
 from fogmatch.mos import (
     LICON_PITCH,
@@ -118,15 +119,15 @@ def least_width(kind):
 
 def check_parameters(kind, w, l, units, pattern, fingers, ring_width):
     if kind not in DEVICES:
-        raise ValueError(f"kind must be one of {', '.join(sorted(DEVICES))}, not {kind!r}")
+        raise ParameterError(f"kind must be one of {', '.join(sorted(DEVICES))}, not {kind!r}")
     if pattern not in PATTERNS:
-        raise ValueError(f"pattern must be one of {', '.join(PATTERNS)}, not {pattern!r}")
+        raise ParameterError(f"pattern must be one of {', '.join(PATTERNS)}, not {pattern!r}")
     if not is_whole(units) or units < 1:
-        raise ValueError(f"units must be a positive whole number, not {units!r}")
+        raise ParameterError(f"units must be a positive whole number, not {units!r}")
     if units % 2:
-        raise ValueError(f"units must be even for the {pattern} pattern, so that A and B share a centroid, not {units}")
+        raise ParameterError(f"units must be even for the {pattern} pattern, so that A and B share a centroid, not {units}")
     if not is_whole(fingers) or fingers < 2 or fingers % 2:
-        raise ValueError(f"fingers must be an even whole number of at least 2, not {fingers!r}")
+        raise ParameterError(f"fingers must be an even whole number of at least 2, not {fingers!r}")
 
     # Hold each length to the kit, the models and the grid
     limits = DEVICES[kind]
@@ -137,15 +138,15 @@ def check_parameters(kind, w, l, units, pattern, fingers, ring_width):
         ("ring_width", ring_width, ring_least, f"{ring_least:.2f} um, one licon with its tap enclosure"),
     ]:
         if not is_length(value):
-            raise ValueError(f"{parameter} must be a length in um, not {value!r}")
+            raise ParameterError(f"{parameter} must be a length in um, not {value!r}")
         if value < least - 1e-9:
-            raise ValueError(f"{parameter} = {value} um is below {limit}")
+            raise ParameterError(f"{parameter} = {value} um is below {limit}")
         if not on_grid(value):
-            raise ValueError(f"{parameter} = {value} um is off the 5 nm drawing grid")
+            raise ParameterError(f"{parameter} = {value} um is off the 5 nm drawing grid")
     if l > limits["l_max"] + 1e-9:
-        raise ValueError(f"l = {l} um is above {limits['l_max']} um, the longest that the kit's models of {kind} cover")
+        raise ParameterError(f"l = {l} um is above {limits['l_max']} um, the longest that the kit's models of {kind} cover")
     if not tracks_fit(w):
-        raise ValueError(
+        raise ParameterError(
             f"w = {w} um is too narrow for three met2 tracks {TRACK_PITCH} um apart over the fingers, "
             f"at least {least_width(kind)} um"
         )

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import gdstk
 
+from fogmatch.errors import ParameterError
 from fogmatch.mos import LICON_PITCH, MCON_PITCH, tag
 from fogmatch.shapes import Box, rect
 from fogmatch.tech import RULES, snap
@@ -66,12 +67,12 @@ def guard_ring(kind, box, width=0.6, fill=True):
     inside an n ring), so that gaps between devices need no rules of their own.
     """
     if kind not in ("p", "n"):
-        raise ValueError(f"kind must be 'p' or 'n', not {kind!r}")
+        raise ParameterError(f"kind must be 'p' or 'n', not {kind!r}")
     least = RULES["licon.1"] + 2 * RULES["licon.5c"]
     if width < least - 1e-9:
-        raise ValueError(f"width = {width} um is below {least:.2f} um, one licon with its tap enclosure")
+        raise ParameterError(f"width = {width} um is below {least:.2f} um, one licon with its tap enclosure")
     if min(box.width, box.height) < 2 * RULES["hvntm.6a"] + RULES["hvntm.1"]:
-        raise ValueError(f"box {box} is too small for a ring")
+        raise ParameterError(f"box {box} is too small for a ring")
 
     key = (kind, box, width, fill)
     if key in CACHE:

@@ -4,6 +4,7 @@ import math
 
 import gdstk
 
+from fogmatch.errors import ParameterError
 from fogmatch.shapes import Box, rect
 from fogmatch.tech import GRID, LABELS, RULES, snap
 
@@ -70,7 +71,7 @@ def via_stack(cell, x, y, bottom, top, ends=False):
     """
     levels = METALS[METALS.index(bottom) : METALS.index(top) + 1]
     if len(levels) < 2:
-        raise ValueError(f"no cut between {bottom} and {top}")
+        raise ParameterError(f"no cut between {bottom} and {top}")
     for metal in levels[:-1]:
         name, size, _, _ = CUTS[metal]
         rect(cell, name, Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import gdstk
 
+from fogmatch.errors import ParameterError
 from fogmatch.tech import LAYERS, snap
 
 
@@ -17,7 +18,7 @@ class Box:
 
     def __post_init__(self):
         if self.x1 < self.x0 or self.y1 < self.y0:
-            raise ValueError(f"box corners out of order: {self}")
+            raise ParameterError(f"box corners out of order: {self}")
 
     @property
     def width(self):
