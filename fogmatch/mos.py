@@ -7,8 +7,8 @@ from dataclasses import dataclass, field
 import gdstk
 
 from fogmatch.errors import ParameterError
-from fogmatch.shapes import Box, around, rect
-from fogmatch.tech import DEVICES, RULES, on_grid
+from fogmatch.shapes import Box, around, largest, rect, tap_reach
+from fogmatch.tech import DEVICE_GAP, DEVICES, GRID, LATCH_UP, RING_WIDTH, RULES, on_grid, snap, snap_down, snap_up
 
 # Source and drain region, just wide enough for one licon column between gates
 REGION = RULES["licon.1"] + 2 * RULES["licon.5c"]
@@ -37,6 +37,9 @@ STRAP_GAP = (
 
 # Met1 over a region, wide enough for via1 with its enclosure
 STRIP = RULES["via.1a"] + 2 * RULES["via.4a"]
+
+# Least length of a region's strip, for the met1 area of a single contact
+STRIP_LENGTH = snap_up(RULES["m1.6"] / STRIP)
 
 LICON_PITCH = RULES["licon.1"] + RULES["licon.2"]
 MCON_PITCH = RULES["ct.1"] + RULES["ct.2"]
@@ -94,6 +97,35 @@ class Device:
         return [gate for gate in self.gates if not gate.dummy]
 
 
+def row_length(gate_widths, l):
+    """Length of a row of gates, a step region between fingers of unequal widths and a plain one elsewhere."""
+    steps = sum(1 for left, right in zip(gate_widths, gate_widths[1:]) if left != right)
+    return len(gate_widths) * l + (len(gate_widths) + 1 - steps) * REGION + steps * STEP_REGION
+
+
+def tap_distance(gate_widths, l, tie):
+    """Greatest distance from the row's diffusion to the taps of a ring around it, at the tie length or the usual ring."""
+    ring_width = 2 * (tie - DEVICE_GAP) if tie else RING_WIDTH
+    length = row_length(gate_widths, l)
+    tallest = max(gate_widths)
+    box = Box(-DEVICE_GAP, -DEVICE_GAP, length + DEVICE_GAP, tallest + STRAP_GAP + STRAP_HEIGHT + DEVICE_GAP)
+    return tap_reach([Box(0, 0, length, tallest)], box, ring_width)
+
+
+def check_reach(kind, gate_widths, l, tie):
+    """Refuse fingers so wide that part of the row lies beyond the reach of its ring's taps."""
+    rule = LATCH_UP[kind]
+    limit = RULES[rule] + 1e-9
+    if tap_distance(gate_widths, l, tie) <= limit:
+        return
+    count = len(gate_widths)
+    widest = largest(lambda w: tap_distance((w,) * count, l, tie) <= limit, DEVICES[kind]["w_min"], max(gate_widths), GRID)
+    raise ParameterError(
+        f"w = {max(gate_widths)} um is above {widest} um, the widest finger of a row of {count} gates {l} um long "
+        f"whose diffusion lies within {RULES[rule]:g} um of the taps of its guard ring ({rule})"
+    )
+
+
 def check_parameters(kind, widths, l, fingers, dummies):
     if kind not in DEVICES:
         raise ParameterError(f"kind must be one of {', '.join(sorted(DEVICES))}, not {kind!r}")
@@ -110,15 +142,24 @@ def check_parameters(kind, widths, l, fingers, dummies):
             raise ParameterError(f"{name} = {value} um is off the 5 nm drawing grid")
     if l > limits["l_max"] + 1e-9:
         raise ParameterError(f"l = {l} um is above {limits['l_max']} um, the longest that the kit's models of {kind} cover")
+    if max(widths) > limits["w_max"] + 1e-9:
+        raise ParameterError(f"w = {max(widths)} um is above {limits['w_max']:g} um, the widest that the kit's models of {kind} cover")
     if dummies and fingers % 2:
         raise ParameterError(f"fingers must be even with dummies, so that both row ends are sources, not {fingers}")
 
 
 def spread(low, high, size, pitch):
-    """Lower edges of as many cuts of a size as fit between low and high, centred."""
+    """Lower edges of as many cuts of a size as fit between low and high, centred on the grid.
+
+    Both edges are snapped inward first and the spare length is split on the
+    grid, so every cut keeps its exact size where a centred row would put its
+    edges on half the grid.
+    """
+    low, high = snap_up(low), snap_down(high)
     count = max(1, math.floor((high - low - size) / pitch + 1e-9) + 1)
-    start = (low + high) / 2 - ((count - 1) * pitch + size) / 2
-    return [start + index * pitch for index in range(count)]
+    spare = high - low - ((count - 1) * pitch + size)
+    start = snap(low + snap_down(spare / 2))
+    return [snap(start + index * pitch) for index in range(count)]
 
 
 def tag(value):
@@ -138,8 +179,9 @@ def column(cell, x, height, tie):
     for y in mcon_rows:
         rect(cell, "mcon", Box(x - half, y, x + half, y + RULES["ct.1"]))
     rect(cell, "li", Box(x - half, li_low, x + half, li_high))
-    low = -tie if tie else mcon_rows[0] - RULES["m1.5"]
-    strip = Box(x - STRIP / 2, low, x + STRIP / 2, mcon_rows[-1] + RULES["ct.1"] + RULES["m1.5"])
+    high = mcon_rows[-1] + RULES["ct.1"] + RULES["m1.5"]
+    low = -tie if tie else min(mcon_rows[0] - RULES["m1.5"], high - STRIP_LENGTH)
+    strip = Box(x - STRIP / 2, low, x + STRIP / 2, high)
     rect(cell, "met1", strip)
     return strip, li_low
 
@@ -182,6 +224,8 @@ def mos(kind, w, l, fingers, dummies=False, tie=0.0):
     else:
         widths = (w,) * (fingers if isinstance(fingers, int) and fingers > 0 else 1)
     check_parameters(kind, widths, l, fingers, dummies)
+    gate_widths = ((widths[0],) + widths + (widths[-1],)) if dummies else widths
+    check_reach(kind, gate_widths, l, tie)
     key = (kind, widths, l, fingers, dummies, tie)
     if key in CACHE:
         return CACHE[key]
@@ -194,7 +238,6 @@ def mos(kind, w, l, fingers, dummies=False, tie=0.0):
     name = f"{kind}_w{size}_l{tag(l)}_f{fingers}"
     name += ("_d" if dummies else "") + (f"_t{tag(tie)}" if tie else "")
     cell = gdstk.Cell(name)
-    gate_widths = ((widths[0],) + widths + (widths[-1],)) if dummies else widths
     gate_count = len(gate_widths)
     tallest = max(gate_widths)
 
@@ -264,7 +307,7 @@ def mos(kind, w, l, fingers, dummies=False, tie=0.0):
     for gate in gates:
         if not gate.dummy:
             continue
-        center = gate.box.center[0]
+        center = snap_down(gate.box.center[0])
         rect(cell, "licon", Box(center - half, licon_y, center + half, licon_y + RULES["licon.1"]))
         poly_contacts += [center - half, center + half]
         outer = regions[0] if gate.index == 0 else regions[-1]

@@ -24,8 +24,8 @@ from fogmatch.mos import (
 )
 from fogmatch.ring import DEVICE_GAP
 from fogmatch.route import horizontal, vertical, via_stack
-from fogmatch.shapes import Box, Placement, placed, rect
-from fogmatch.tech import DEVICES, GRID, RULES, on_grid, snap
+from fogmatch.shapes import Box, Placement, largest, placed, rect, tap_reach
+from fogmatch.tech import DEVICES, GRID, LATCH_UP, RULES, on_grid, snap, snap_down
 
 PATTERNS = ("abba", "cross")
 
@@ -117,6 +117,28 @@ def least_width(kind):
     return w
 
 
+def reach(w, l, units, pattern, fingers, ring_width):
+    """Greatest distance from the pair's diffusion to the taps of its ring, from the row geometry that pair draws."""
+    count = len(row_orders(units, pattern)[0]) * fingers + 2
+    length = count * l + (count + 1) * REGION
+    far = w + STRAP_GAP + STRAP_HEIGHT + BAND_GAP
+    diffs = [Box(0, 0, length, w)]
+    top = far + STRAP_HEIGHT
+    if pattern == "cross":
+        top = 2 * far + STRAP_HEIGHT
+        diffs.append(Box(0, top - w, length, top))
+    box = Box(-DEVICE_GAP, -DEVICE_GAP, length + DEVICE_GAP, top + DEVICE_GAP)
+    return tap_reach(diffs, box, ring_width)
+
+
+def widest(kind, l, units, pattern, fingers, ring_width, upto):
+    """Widest finger on the grid, up to a width, whose diffusion stays within reach of the ring's taps."""
+    limit = RULES[LATCH_UP[kind]] + 1e-9
+    return largest(
+        lambda w: reach(w, l, units, pattern, fingers, ring_width) <= limit, DEVICES[kind]["w_min"], upto, GRID
+    )
+
+
 def check_parameters(kind, w, l, units, pattern, fingers, ring_width):
     if kind not in DEVICES:
         raise ParameterError(f"kind must be one of {', '.join(sorted(DEVICES))}, not {kind!r}")
@@ -145,6 +167,15 @@ def check_parameters(kind, w, l, units, pattern, fingers, ring_width):
             raise ParameterError(f"{parameter} = {value} um is off the 5 nm drawing grid")
     if l > limits["l_max"] + 1e-9:
         raise ParameterError(f"l = {l} um is above {limits['l_max']} um, the longest that the kit's models of {kind} cover")
+    if w > limits["w_max"] + 1e-9:
+        raise ParameterError(f"w = {w} um is above {limits['w_max']:g} um, the widest that the kit's models of {kind} cover")
+    rule = LATCH_UP[kind]
+    if reach(w, l, units, pattern, fingers, ring_width) > RULES[rule] + 1e-9:
+        raise ParameterError(
+            f"w = {w} um is above {widest(kind, l, units, pattern, fingers, ring_width, w)} um for the {pattern} "
+            f"pattern, beyond which part of the diffusion lies more than {RULES[rule]:g} um from the taps of "
+            f"the guard ring ({rule})"
+        )
     if not tracks_fit(w):
         raise ParameterError(
             f"w = {w} um is too narrow for three met2 tracks {TRACK_PITCH} um apart over the fingers, "
@@ -196,7 +227,7 @@ def draw_row(name, kind, w, l, order, fingers, tie, reach):
         rect(cell, "poly", Box(gate.box.x0, -RULES["poly.8"], gate.box.x1, band.y1))
         y = band.y0 + RULES["licon.8a"]
         if gate.dummy:
-            center = gate.box.center[0]
+            center = snap_down(gate.box.center[0])
             starts = [center - RULES["licon.1"] / 2]
         else:
             inset = RULES["licon.8a"]
@@ -220,7 +251,7 @@ def draw_row(name, kind, w, l, order, fingers, tie, reach):
     # Tie each dummy gate to its outer region on li
     half = RULES["licon.1"] / 2
     for gate in (gates[0], gates[-1]):
-        center = gate.box.center[0]
+        center = snap_down(gate.box.center[0])
         outer = regions[0] if gate.index == 0 else regions[-1]
         rect(cell, "li", Box(outer.x - half, li_bottoms[outer.index], outer.x + half, near.y1))
         if gate.index == 0:

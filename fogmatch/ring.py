@@ -8,10 +8,8 @@ import gdstk
 from fogmatch.errors import ParameterError
 from fogmatch.mos import LICON_PITCH, MCON_PITCH, tag
 from fogmatch.shapes import Box, rect
-from fogmatch.tech import RULES, snap
+from fogmatch.tech import DEVICE_GAP, RING_WIDTH, RULES, on_grid, snap, snap_down
 
-# Gap from a device's diffusion to the inner edge of a ring, hvdifftap.15b (n+ diffusion to p+ tap) rounded up
-DEVICE_GAP = 0.4
 
 CACHE = {}
 
@@ -57,7 +55,7 @@ def band(cell, layer, outer, box, margin=0.0):
     rect(cell, layer, Box(box.x1, box.y0, outer.x1, box.y1))
 
 
-def guard_ring(kind, box, width=0.6, fill=True):
+def guard_ring(kind, box, width=RING_WIDTH, fill=True):
     """A closed ring of tap around a box, contacted all round up to met1.
 
     Kind "p" is p+ tap in the substrate, for n-channel devices; kind "n" is n+
@@ -71,6 +69,11 @@ def guard_ring(kind, box, width=0.6, fill=True):
     least = RULES["licon.1"] + 2 * RULES["licon.5c"]
     if width < least - 1e-9:
         raise ParameterError(f"width = {width} um is below {least:.2f} um, one licon with its tap enclosure")
+    if not on_grid(width):
+        raise ParameterError(f"width = {width} um is off the 5 nm drawing grid")
+    corners = (box.x0, box.y0, box.x1, box.y1)
+    if not all(on_grid(value) for value in corners):
+        raise ParameterError(f"box {box} has a corner off the 5 nm drawing grid")
     if min(box.width, box.height) < 2 * RULES["hvntm.6a"] + RULES["hvntm.1"]:
         raise ParameterError(f"box {box} is too small for a ring")
 
@@ -93,13 +96,16 @@ def guard_ring(kind, box, width=0.6, fill=True):
         (RULES["licon.1"], LICON_PITCH, "licon", RULES["licon.7"]),
         (RULES["ct.1"], MCON_PITCH, "mcon", RULES["m1.5"]),
     ):
-        middle = (width - size) / 2
-        for y in (outer.y0 + middle, box.y1 + middle):
+        middle = snap_down((width - size) / 2)
+        low, high = snap(outer.y0 + middle), snap(box.y1 + middle)
+        for y in (low, high):
             for x in cuts(outer.x0 + along, outer.x1 - along, size, pitch):
                 rect(cell, layer, Box(x, y, x + size, y + size))
-        clear = size / 2 + pitch - size
+
+        # Keep the side walls' cuts a spacing clear of the rows of cuts in the corners
+        spacing = pitch - size
         for x in (outer.x0 + middle, box.x1 + middle):
-            for y in cuts(box.y0 - width / 2 + clear, box.y1 + width / 2 - clear, size, pitch):
+            for y in cuts(low + size + spacing, high - spacing, size, pitch):
                 rect(cell, layer, Box(x, y, x + size, y + size))
 
     # Add the well, the inside fill and the thick-oxide marker

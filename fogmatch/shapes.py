@@ -102,3 +102,36 @@ def placed(record, placement):
     if isinstance(record, dict):
         return {key: placed(value, placement) for key, value in record.items()}
     return record
+
+
+def tap_reach(diffs, box, width):
+    """Greatest distance from any point of the diffusions to the contact line of a ring around a box.
+
+    Magic grows the ring's tap contacts by squares, so the distance is taken
+    along x or y, whichever is less, to the middle of the nearest wall.
+    """
+    outer = box.grown(width / 2)
+    reach = 0.0
+    for diff in diffs:
+        spans = []
+        for low, high, start, end in ((outer.x0, outer.x1, diff.x0, diff.x1), (outer.y0, outer.y1, diff.y0, diff.y1)):
+            farthest = min(max((low + high) / 2, start), end)
+            spans.append(min(farthest - low, high - farthest))
+        reach = max(reach, min(spans))
+    return reach
+
+
+def largest(holds, low, high, grid):
+    """Greatest multiple of the grid from low to high for which a condition that fails from some point on holds."""
+    low, high = round(low / grid), round(high / grid)
+    if not holds(low * grid):
+        return None
+    if holds(high * grid):
+        return round(high * grid, 6)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if holds(middle * grid):
+            low = middle
+        else:
+            high = middle
+    return round(low * grid, 6)

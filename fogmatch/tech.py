@@ -1,5 +1,7 @@
 """SKY130 layers and rules"""
 
+import math
+
 GRID = 0.005
 
 # GDS layer and datatype
@@ -149,12 +151,30 @@ RULES = {
 }
 
 
+# Gap from a device's diffusion to the inner edge of its guard ring,
+# hvdifftap.15b (n+ diffusion to p+ tap) rounded up, and the ring's usual width
+DEVICE_GAP = 0.4
+RING_WIDTH = 0.6
+
+# Rule that holds every diffusion of a device kind near a tap of its ring
+LATCH_UP = {"nfet": "LU.2", "pfet": "LU.3"}
+
 # Thick-oxide devices; the narrowest model bin starts at 0.42 um
-# The kit's model bins for both devices end at a length of 20.2 um
+# The kit's model bins for both devices end at a length of 20.2 um and a width of 100 um
 DEVICES = {
-    "nfet": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "w_min": 0.42, "l_min": RULES["hvpoly.13"], "l_max": 20.2},
-    "pfet": {"model": "sky130_fd_pr__pfet_g5v0d10v5", "w_min": 0.42, "l_min": RULES["hvpoly.13"], "l_max": 20.2},
+    "nfet": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "w_min": 0.42, "w_max": 100.0, "l_min": RULES["hvpoly.13"], "l_max": 20.2},
+    "pfet": {"model": "sky130_fd_pr__pfet_g5v0d10v5", "w_min": 0.42, "w_max": 100.0, "l_min": RULES["hvpoly.13"], "l_max": 20.2},
 }
+
+
+def snap_down(value):
+    """Round a length in um down to the drawing grid."""
+    return round(math.floor(value / GRID + 1e-6) * GRID, 6)
+
+
+def snap_up(value):
+    """Round a length in um up to the drawing grid."""
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 6)
 
 
 def on_grid(value):

@@ -10,8 +10,11 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from fogmatch.pair import PIN_ORDER, least_width, pair
+from cell_layers import odd_cuts, off_grid
+from fogmatch.errors import ParameterError
+from fogmatch.pair import PIN_ORDER, least_width, pair, reach, widest
 from fogmatch.ring import guard_ring, walls
+from fogmatch.shapes import tap_reach
 from fogmatch.tech import LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -218,3 +221,33 @@ def test_guard_ring_check(name, tmp_path):
     rows = 2 if DRAWN[name][4] == "cross" else 1
     assert result.returncode == 0
     assert result.stdout.splitlines()[-1] == f"guard ring: {rows} devices, 0 failed"
+
+
+@pytest.mark.parametrize("kind, rule", [("nfet", "LU.2"), ("pfet", "LU.3")])
+def test_widest_finger_of_a_long_cross_quad(kind, rule):
+    print(f"{kind} cross-quad of 5 um gates: widest {widest(kind, 5.0, 2, 'cross', 2, 0.6, 100.0)} um")
+    pair(kind, 14.3, 5.0, 2, "cross")
+    message = "w = 14.305 um is above 14.3 um for the cross pattern"
+    with pytest.raises(ParameterError, match=re.escape(message) + f".*{re.escape(rule)}"):
+        pair(kind, 14.305, 5.0, 2, "cross")
+    with pytest.raises(ParameterError, match=re.escape("w = 100.005 um is above 100 um, the widest that the kit's models")):
+        pair(kind, 100.005, 0.5, 2)
+
+
+@pytest.mark.parametrize("pattern, units, w, l", [("abba", 2, 5.005, 1.005), ("cross", 2, 14.295, 5.0), ("cross", 4, 2.905, 0.505)])
+def test_reach_agrees_with_the_drawn_pair(pattern, units, w, l):
+    _, record = pair("nfet", w, l, units, pattern, 2, 0.605)
+    drawn = tap_reach([row.device.diff for row in record.rows], record.box, 0.605)
+    print(f"{pattern} {units} units, w {w}: reach {reach(w, l, units, pattern, 2, 0.605):.4f} um, drawn {drawn:.4f} um")
+    assert reach(w, l, units, pattern, 2, 0.605) == pytest.approx(drawn, abs=1e-6)
+
+
+@pytest.mark.parametrize("kind, w, l, units, pattern, fingers, ring_width", [
+    ("nfet", 2.905, 1.005, 2, "abba", 2, 0.605),
+    ("pfet", 1.395, 0.505, 4, "cross", 4, 0.295),
+])
+def test_cuts_keep_their_size_at_odd_multiples_of_5_nm(kind, w, l, units, pattern, fingers, ring_width):
+    cell, _ = pair(kind, w, l, units, pattern, fingers, ring_width)
+    wrong = odd_cuts(cell)
+    print(f"pair({kind}, {w}, {l}, {units}, {pattern}, {fingers}): {len(wrong)} cuts off their rule size")
+    assert not wrong and not off_grid(cell)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from vtc import comparator, hold, mim_sizes, ramp
+from vtc import comparator, hold, mim_sizes, mos_sizes, pair_sizes, ramp
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gds"
@@ -16,6 +16,8 @@ CELLS = [
     hold.build,
     comparator.build,
     mim_sizes.build,
+    mos_sizes.build,
+    pair_sizes.build,
 ]
 
 
