@@ -179,7 +179,7 @@ def check_parameters(kind, w, l, units, pattern, fingers, ring_width):
     if not tracks_fit(w):
         raise ParameterError(
             f"w = {w} um is too narrow for three met2 tracks {TRACK_PITCH} um apart over the fingers, "
-            f"at least {least_width(kind)} um"
+            f"at least {least_width(kind)} um (m2.1, m2.2, via.5a)"
         )
 
 

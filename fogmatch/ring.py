@@ -68,14 +68,19 @@ def guard_ring(kind, box, width=RING_WIDTH, fill=True):
         raise ParameterError(f"kind must be 'p' or 'n', not {kind!r}")
     least = RULES["licon.1"] + 2 * RULES["licon.5c"]
     if width < least - 1e-9:
-        raise ParameterError(f"width = {width} um is below {least:.2f} um, one licon with its tap enclosure")
+        raise ParameterError(
+            f"width = {width} um is below {least:.2f} um, one licon with its tap enclosure (licon.1, licon.5c)"
+        )
     if not on_grid(width):
         raise ParameterError(f"width = {width} um is off the 5 nm drawing grid")
     corners = (box.x0, box.y0, box.x1, box.y1)
     if not all(on_grid(value) for value in corners):
         raise ParameterError(f"box {box} has a corner off the 5 nm drawing grid")
-    if min(box.width, box.height) < 2 * RULES["hvntm.6a"] + RULES["hvntm.1"]:
-        raise ParameterError(f"box {box} is too small for a ring")
+    least = 2 * RULES["hvntm.6a"] + RULES["hvntm.1"]
+    if min(box.width, box.height) < least - 1e-9:
+        raise ParameterError(
+            f"box {box} is too small for a ring, whose inside takes hvntm at least {least:.2f} um wide (hvntm.1, hvntm.6a)"
+        )
 
     key = (kind, box, width, fill)
     if key in CACHE:

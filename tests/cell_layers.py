@@ -19,13 +19,13 @@ def region(cell, layer):
 CUT_SIDES = {"licon": 0.17, "mcon": 0.17, "via": 0.15, "via2": 0.2, "via3": 0.2}
 
 
-def odd_cuts(cell):
-    """Cuts of a cell, its references flattened, that are not squares of their rule side, as (layer, box in nm)."""
+def odd_cuts(cell, depth=None):
+    """Cuts of a cell, its references flattened to a depth, that are not squares of their rule side, as (layer, box in nm)."""
     found = []
     for layer, side in CUT_SIDES.items():
         number, datatype = LAYERS[layer]
         shapes = db.Region()
-        for polygon in cell.get_polygons(layer=number, datatype=datatype):
+        for polygon in cell.get_polygons(depth=depth, layer=number, datatype=datatype):
             shapes.insert(db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]))
         for polygon in shapes.each():
             box = polygon.bbox()
@@ -34,11 +34,11 @@ def odd_cuts(cell):
     return found
 
 
-def off_grid(cell, grid=5):
-    """Vertices of a cell, its references flattened, that lie off a grid in nm."""
+def off_grid(cell, grid=5, depth=None):
+    """Vertices of a cell, its references flattened to a depth, that lie off a grid in nm."""
     return [
         (x, y)
-        for polygon in cell.get_polygons()
+        for polygon in cell.get_polygons(depth=depth)
         for x, y in polygon.points
         if round(x * 1000) % grid or round(y * 1000) % grid or abs(x * 1000 - round(x * 1000)) > 1e-3
     ]
