@@ -1,11 +1,17 @@
 """Capacitor array tests"""
 
+import itertools
+import math
+import time
+
 import gdstk
 import pytest
 
 from fogmatch import check
-from fogmatch.cap_array import DUMMY, cap_array, common_centroid
-from vtc import hold
+from fogmatch.cap_array import DUMMY, cap_array, common_centroid, lead_offsets
+from fogmatch.errors import ParameterError
+from fogmatch.mim import mim
+from vtc import array_sizes, hold
 
 NETS = {"A": ("TA", "BA"), "B": ("TB", "BB")}
 
@@ -77,15 +83,101 @@ def test_hold_halves_have_as_many_dummy_neighbours():
     (["AB"], {"left": ["VSS", "VSS", "TA", "BA", "TB", "BB"]}, "at most once a side"),
     (["AB"], {"downward": ["C"]}, "downward names 'C'"),
     (["AB"], {"column_gap": 1.4}, "column_gap = 1.4 um"),
+    (["AB"], {"column_gap": 1.475}, r"column_gap = 1.475 um is below 1.48 um, .*capm.11"),
+    (["AB"], {"column_gap": 2.003}, "column_gap = 2.003 um is off the 5 nm grid"),
+    (["AB"], {"column_gap": math.inf}, "column_gap = inf is not a length"),
 ])
 def test_refused_arrays(pattern, options, message):
     with pytest.raises(ValueError, match=message):
         build(pattern, **options)
 
 
+def test_least_column_gap_is_accepted():
+    _, array = build(column_gap=1.48)
+    pitch = array.units[1].capm.x0 - array.units[0].capm.x0
+    print(f"column_gap 1.48 um: unit pitch {pitch:.3f} um")
+    assert pitch == pytest.approx(4.0 + 1.48)
+
+
+def test_pattern_is_a_list_of_rows():
+    with pytest.raises(ParameterError, match="pattern = 'AB' must be a list of rows"):
+        cap_array(4.0, 4.0, "AB", NETS)
+
+
 def test_dummy_key_is_kept():
     with pytest.raises(ValueError, match="kept for dummies"):
         cap_array(4.0, 4.0, ["AD"], {"A": ("TA", "BA"), DUMMY: ("X", "Y")})
+
+
+@pytest.mark.parametrize("nets, message", [
+    ({"A": ("TA", "TA")}, "net key 'A' has both plates on TA"),
+    ({"A": ("TA",)}, r"net key 'A' takes a \(top plate, bottom plate\) pair"),
+    ({"A": ("TA", "")}, "net name '' must be a non-empty string"),
+    ({"A": ("T A", "BA")}, "net name 'T A' must be a non-empty string without spaces"),
+    ({"AB": ("TA", "BA")}, "net key 'AB' must be one character"),
+    ([("TA", "BA")], "must map each key"),
+])
+def test_refused_nets(nets, message):
+    print(f"nets {nets}")
+    with pytest.raises(ParameterError, match=message):
+        cap_array(4.0, 4.0, ["A"], nets)
+
+
+@pytest.mark.parametrize("w, l, accepted", [
+    (2.0, 2.0, True),
+    (1.995, 2.0, False),
+    (30.0, 30.0, True),
+    (30.0, 30.005, False),
+    (2.005, 4.995, True),
+    (2.003, 4.995, False),
+])
+def test_unit_sides(w, l, accepted):
+    print(f"{w} um x {l} um units, {'accepted' if accepted else 'refused'}")
+    if accepted:
+        _, array = cap_array(w, l, ["A"], {"A": ("TA", "BA")})
+        assert (array.w, array.l) == (w, l)
+    else:
+        with pytest.raises(ParameterError, match=r"(outside 2 um to 30 um|off the 5 nm grid)"):
+            cap_array(w, l, ["A"], {"A": ("TA", "BA")})
+
+
+def test_leads_keep_their_shares_on_the_hold_unit():
+    _, unit = mim(hold.UNIT, hold.UNIT)
+    offsets = lead_offsets(hold.UNIT, unit, True)
+    print(f"hold unit leads at {offsets}")
+    assert list(offsets.values()) == [1.2, 3.6, 6.0, 8.4]
+
+
+def test_leads_stay_on_their_plates_on_narrow_units():
+    # Step through the widths where a lead at its share of w can leave the met4 pad
+    tried = 0
+    for step in range(400, 1201):
+        w = round(step * 0.005, 3)
+        _, unit = mim(w, 2.0)
+        for downward in (False, True):
+            try:
+                offsets = lead_offsets(w, unit, downward)
+            except ParameterError:
+                assert downward and w < 2.88
+                continue
+            tried += 1
+            for (_, plate), x in offsets.items():
+                pad = unit.top if plate == "top" else unit.plate
+                assert pad.x0 + 0.2 - 1e-9 <= x <= pad.x1 - 0.2 + 1e-9, (w, plate, x)
+            xs = list(offsets.values())
+            assert all(b - a >= 0.7 - 1e-9 for a, b in zip(xs, xs[1:]))
+    print(f"{tried} lead placements from 2 um to 6 um, each lead on its own plate")
+
+
+@pytest.mark.parametrize("w, accepted", [(2.875, False), (2.88, True)])
+def test_downward_keys_need_room_for_four_leads(w, accepted):
+    print(f"w = {w} um with a downward key, {'accepted' if accepted else 'refused'}")
+    nets = {"P": ("TP", "BP"), "N": ("TN", "BN")}
+    if accepted:
+        cap_array(w, 2.0, ["PN"], nets, downward=["N"])
+    else:
+        with pytest.raises(ParameterError, match=rf"w = {w} um is too narrow .* downward key: kept m3.2"):
+            cap_array(w, 2.0, ["PN"], nets, downward=["N"])
 
 
 # Common-centroid orders
@@ -102,6 +194,10 @@ def cells_of(pattern, key):
     ({"A": 3, "B": 5, "C": 7}, 3, (3, 5)),
     ({"A": 5, "B": 5}, 1, (1, 11)),
     ({"A": 2, "B": 2, "C": 2}, 1, (1, 6)),
+    ({"A": 3, "B": 4, "C": 1}, 3, (3, 5)),
+    ({"A": 1, "B": 3}, 3, (3, 3)),
+    ({"A": 1, "B": 3}, 1, (1, 7)),
+    ({"A": 3, "B": 3, "C": 3, "E": 3}, 1, (1, 15)),
 ])
 def test_common_centroid_orders(counts, rows, shape):
     pattern = common_centroid(counts, rows)
@@ -117,7 +213,9 @@ def test_common_centroid_orders(counts, rows, shape):
 
 @pytest.mark.parametrize("counts, rows, message", [
     ({"A": 1, "B": 1}, 3, r"nets \['A', 'B'\] have one unit each"),
+    ({"A": 1, "B": 1, "C": 2}, 1, r"counts \{'A': 1, 'B': 1, 'C': 2\} on rows = 1: nets \['A', 'B'\] have one unit"),
     ({"A": 3, "B": 4}, 2, r"nets \['A'\] have odd counts"),
+    ({"A": 3, "B": 4, "C": 1}, 4, r"on rows = 4: nets \['A', 'C'\] have odd counts"),
     ({}, 3, "no net to place"),
     ({DUMMY: 2}, 1, "must be one character other than"),
     ({"AB": 2}, 1, "must be one character"),
@@ -128,6 +226,54 @@ def test_common_centroid_orders(counts, rows, shape):
 def test_common_centroid_refuses(counts, rows, message):
     with pytest.raises(ValueError, match=message):
         common_centroid(counts, rows)
+
+
+def test_common_centroid_accepts_at_each_refusal_limit():
+    for counts, rows in (({"A": 1, "C": 2}, 1), ({"A": 3, "B": 4}, 3), ({"A": 3, "B": 4, "C": 1}, 5)):
+        pattern = common_centroid(counts, rows)
+        print(f"{counts} on {rows} rows: {pattern}")
+        assert len(pattern) == rows
+
+
+def order_fault(counts, rows, pattern):
+    """Tell what is wrong with an order, or return None for a valid one."""
+    if len(pattern) != rows or len({len(row) for row in pattern}) != 1:
+        return f"shape {[len(row) for row in pattern]}"
+    stray = set("".join(pattern)) - set(counts) - {DUMMY}
+    if stray:
+        return f"stray keys {sorted(stray)}"
+    columns = len(pattern[0])
+    for key, count in counts.items():
+        cells = [(2 * column - (columns - 1), 2 * row - (rows - 1))
+                 for row, text in enumerate(pattern) for column, name in enumerate(text) if name == key]
+        if len(cells) != count:
+            return f"{key} has {len(cells)} units"
+        if sum(x for x, _ in cells) or sum(y for _, y in cells):
+            return f"{key} is off the centre"
+    return None
+
+
+def test_common_centroid_over_a_grid_of_counts_and_rows():
+    # Every call returns a valid order or refuses; any other exception fails the test
+    start = time.perf_counter()
+    for size in range(1, 5):
+        keys = "ABCE"[:size]
+        for rows in range(1, 6):
+            orders, refusals, widest = 0, 0, 0
+            for values in itertools.product(range(1, 8), repeat=size):
+                counts = dict(zip(keys, values))
+                try:
+                    pattern = common_centroid(counts, rows)
+                except ParameterError:
+                    refusals += 1
+                    continue
+                fault = order_fault(counts, rows, pattern)
+                assert fault is None, f"{counts} on {rows} rows: {fault} in {pattern}"
+                orders += 1
+                widest = max(widest, len(pattern[0]))
+            print(f"{size} nets of 1 to 7 units, rows = {rows}: {orders} orders, up to {widest} columns, "
+                  f"{refusals} refused")
+    print(f"{time.perf_counter() - start:.2f} s")
 
 
 @pytest.mark.parametrize("counts, rows", [({"A": 3, "B": 5, "C": 7}, 3), ({"A": 4, "B": 4}, 2)])
@@ -147,3 +293,15 @@ def test_drawn_common_centroid_array_passes_the_checks(tmp_path, counts, rows):
     report = check.dummy_ring(gds, "cc_array")
     print(*report.lines()[-1:], sep="\n")
     assert report.passed
+
+
+def test_array_sizes_labels_every_bus_once():
+    top = array_sizes.build()
+    names = [label.text for label in top.labels]
+    print(f"{top.name}: {len(names)} labels, {sorted(names)}")
+    assert top.name == "array_sizes"
+    assert len(names) == len(set(names))
+    for index, (_, _, counts, _, _) in enumerate(array_sizes.ARRAYS):
+        expected = {f"D{index}"} | {net for pair in array_sizes.nets(index, counts).values() for net in pair}
+        assert expected <= set(names)
+    assert "VSS" in names

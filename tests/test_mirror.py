@@ -2,10 +2,14 @@
 
 import math
 
+import klayout.db as db
 import pytest
 
-from fogmatch.mirror import default_pattern, mirror
-from vtc import ramp
+from cell_layers import region
+from fogmatch.errors import ParameterError
+from fogmatch.mirror import RING_SPLIT, VIA_INSET, default_pattern, mirror
+from fogmatch.tech import RULES
+from vtc import mirror_sizes, ramp
 
 TOLERANCE = 0.005
 
@@ -50,3 +54,148 @@ def test_widened_unit_builds():
     heights = sorted({round(gate.height, 3) for gate in record.groups["ps"].gates})
     print(f"ps finger widths {heights}")
     assert heights == [9.0, 11.25]
+
+
+# The issue's p mirror, whose reference cascodes of two 0.6 um x 13.8 um fingers reach far past the matched rows
+ISSUE = dict(kind="pfet", units={"a": [2.905], "b": [2.905]}, l=1.575, cascode=(0.6, 13.8), fingers={"a": 2, "b": 1})
+
+
+def draw(kind, units, l, cascode=None, fingers=None, reference=None, ring_width=0.6, name="test_mirror"):
+    reference = reference or next(iter(units))
+    cascode_w, cascode_l = cascode or (None, None)
+    outputs = {group: group.upper() for group in units}
+    return mirror(
+        kind, units, l, cascode_w, cascode_l, fingers, reference, outputs, "cas" if cascode else None,
+        ring_width=ring_width, name=name,
+    )
+
+
+def point(x, y):
+    nm = db.Point(round(x * 1000), round(y * 1000))
+    return db.Region(db.Box(nm.x - 1, nm.y - 1, nm.x + 1, nm.y + 1))
+
+
+def test_issue_tracks_apart():
+    cell, record = draw(**ISSUE, name="test_issue_tracks")
+    source_y, drain_y = record.levels
+    print(f"cascode tracks at {source_y} and {drain_y} um")
+    met2 = region(cell, "met2")
+    for group, device in record.cascodes.items():
+        x = device.sources[0].x
+        source = met2.interacting(point(x, source_y))
+        print(f"{group}: source track {source.count()} polygon, drain track apart {not source.interacting(point(x, drain_y)).count()}")
+        assert source.count() == 1 and source.interacting(point(x, drain_y)).is_empty()
+    close2 = met2.space_check(round(1000 * RULES["m2.2"]))
+    met3 = region(cell, "met3")
+    close3 = met3.space_check(round(1000 * RULES["m3.2"]))
+    print(f"met2 pairs under m2.2: {close2.count()}, met3 polygons {met3.count()}, pairs under m3.2: {close3.count()}")
+    assert close2.is_empty() and close3.is_empty()
+    assert met3.count() == 2 * len(record.cascodes) + 1
+
+
+def test_issue_vias_enclosed():
+    cell, _ = draw(**ISSUE, name="test_issue_vias")
+    for cut, below, above in (("via", "met1", "met2"), ("via2", "met2", "met3")):
+        cuts = region(cell, cut)
+        outside = (cuts - region(cell, below)) + (cuts - region(cell, above))
+        print(f"{cut}: {cuts.count()} cuts, {outside.count()} pieces outside {below} or {above}")
+        assert outside.is_empty()
+
+
+def test_issue_reference_drop_on_strap():
+    cell, record = draw(**ISSUE, name="test_issue_drop")
+    strap = record.rows[0].device.strap
+    pin = record.pins["A"][0]
+    x, y = pin.center[0], strap.center[1]
+    print(f"reference drop at x {x} um, strap from {strap.x0} to {strap.x1} um, pin down to {pin.y0} um")
+    assert strap.x0 + VIA_INSET - 1e-9 <= x <= strap.x1 - VIA_INSET + 1e-9
+    assert pin.y0 <= y
+    assert not region(cell, "via").interacting(point(x, y)).is_empty()
+
+
+def test_issue_cascode_gate_on_joined_strap():
+    cell, record = draw(**ISSUE, name="test_issue_gate")
+    joined = record.cascode_strap
+    x = record.pins["cas"][0].center[0]
+    print(f"cascode gate at x {x} um, joined strap from {joined.x0} to {joined.x1} um")
+    assert joined.x0 + VIA_INSET - 1e-9 <= x <= joined.x1 - VIA_INSET + 1e-9
+    assert not (region(cell, "via") & region(cell, "met1")).interacting(point(x, joined.center[1])).is_empty()
+
+
+def test_reference_cascodes_placed_first():
+    units = {"out": [2.905, 2.905], "ref": [2.905]}
+    _, record = draw("pfet", units, 0.5, (2.905, 5.0), {"out": 2, "ref": 2}, reference="ref", ring_width=0.29)
+    order = list(record.cascodes)
+    print(f"cascode order {order}, reference from x {record.cascodes['ref'].diff.x0} um")
+    assert order[0] == "ref"
+    assert record.cascodes["ref"].diff.x0 == pytest.approx(record.rows[0].device.strap.x0)
+
+
+@pytest.mark.parametrize("kind, cascode", [("nfet", None), ("pfet", (0.42, 0.5))])
+def test_narrowest_fingers_draw(kind, cascode):
+    fingers = {"r": 1, "o": 1} if cascode else None
+    cell, record = draw(kind, {"r": [0.42], "o": [0.42]}, 0.5, cascode, fingers, ring_width=0.29, name=f"test_narrow_{kind}")
+    cuts = region(cell, "via")
+    outside = cuts - region(cell, "met1")
+    close = region(cell, "met2").space_check(round(1000 * RULES["m2.2"]))
+    print(f"{kind} 0.42 um fingers: {cuts.count()} via1 cuts, {outside.count()} outside met1, {close.count()} met2 pairs too close")
+    assert outside.is_empty() and close.is_empty()
+
+
+@pytest.mark.parametrize("width, passes", [(0.86, True), (0.855, False)])
+def test_drain_track_limit(width, passes):
+    units = {"r": [width], "o": [width], "p": [width]}
+    print(f"three groups on {width} um fingers")
+    if passes:
+        draw("nfet", units, 0.5, name="test_tracks")
+        return
+    with pytest.raises(ParameterError, match=r"w = 0\.855 um is below 0\.86 um.*\(m2\.2\)") as error:
+        draw("nfet", units, 0.5, name="test_tracks")
+    print(error.value)
+
+
+# Rows of the longest gates run far past the reach of the side walls, so the strap side sets the limit
+@pytest.mark.parametrize(
+    "kind, rule, ring_width, limit, past",
+    [("nfet", "LU.2", 0.6, 14.3, 14.305), ("pfet", "LU.3", 0.6, 14.3, 14.305), ("nfet", "LU.2", 0.29, 14.455, 14.46)],
+)
+def test_matched_width_limit(kind, rule, ring_width, limit, past):
+    print(f"{kind} rows of {limit} um fingers in a ring {ring_width} um wide")
+    draw(kind, {"r": [limit], "o": [limit]}, 20.2, ring_width=ring_width, name="test_lu")
+    with pytest.raises(ParameterError, match=rf"w = {past} um is above {limit} um.*\({rule}\)") as error:
+        draw(kind, {"r": [past], "o": [past]}, 20.2, ring_width=ring_width, name="test_lu")
+    print(error.value)
+
+
+def test_short_rows_reached_from_the_sides():
+    _, record = draw("nfet", {"r": [20.0], "o": [20.0]}, 0.5, name="test_lu_short")
+    print(f"20 um fingers in rows {record.rows[0].device.diff.width:.3f} um long drawn")
+    assert record.rows[0].device.diff.height == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("kind, rule", [("nfet", "LU.2"), ("pfet", "LU.3")])
+def test_cascode_width_limit(kind, rule):
+    units = {"r": [2.0], "o": [2.0]}
+    fingers = {"r": 1, "o": 1}
+    print(f"{kind} cascodes of 28.07 um x 20.2 um")
+    draw(kind, units, 1.0, (28.07, 20.2), fingers, name="test_lu_cascode")
+    with pytest.raises(ParameterError, match=rf"28\.075 um is above 28\.07 um.*\({rule}\)") as error:
+        draw(kind, units, 1.0, (28.075, 20.2), fingers, name="test_lu_cascode")
+    print(error.value)
+
+
+@pytest.mark.parametrize("kind, ring_width, shared", [("nfet", 0.33, True), ("nfet", 0.325, False), ("pfet", 0.29, True)])
+def test_cascode_ring_wall(kind, ring_width, shared):
+    _, record = draw(kind, {"r": [2.0], "o": [2.0]}, 1.0, (2.0, 1.0), {"r": 1, "o": 1}, ring_width=ring_width)
+    matched, cascode = record.boxes
+    gap = cascode.y0 - matched.y1
+    print(f"{kind} rings {ring_width} um wide: {gap:.3f} um between the inner edges")
+    assert gap == pytest.approx(ring_width if shared else 2 * ring_width + RING_SPLIT)
+
+
+def test_sizes_cell_builds():
+    top = mirror_sizes.build()
+    mirrors = [reference.cell.name for reference in top.references if reference.cell.name.startswith("mirror_sizes_")]
+    print(f"{top.name}: {len(mirrors)} mirrors, {len(top.labels)} labels")
+    assert top.name == "mirror_sizes"
+    assert len(mirrors) == len(mirror_sizes.SIZES)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from vtc import comparator, hold, mim_sizes, mos_sizes, pair_sizes, ramp
+from vtc import array_sizes, comparator, hold, mim_sizes, mirror_sizes, mos_sizes, pair_sizes, ramp
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gds"
@@ -18,6 +18,8 @@ CELLS = [
     mim_sizes.build,
     mos_sizes.build,
     pair_sizes.build,
+    mirror_sizes.build,
+    array_sizes.build,
 ]
 
 
