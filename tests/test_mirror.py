@@ -56,8 +56,8 @@ def test_widened_unit_builds():
     assert heights == [9.0, 11.25]
 
 
-# The issue's p mirror, whose reference cascodes of two 0.6 um x 13.8 um fingers reach far past the matched rows
-ISSUE = dict(kind="pfet", units={"a": [2.905], "b": [2.905]}, l=1.575, cascode=(0.6, 13.8), fingers={"a": 2, "b": 1})
+# A p mirror whose reference cascodes of two 0.6 um x 13.8 um fingers reach far past the matched rows
+WIDE_REFERENCE = dict(kind="pfet", units={"a": [2.905], "b": [2.905]}, l=1.575, cascode=(0.6, 13.8), fingers={"a": 2, "b": 1})
 
 
 def draw(kind, units, l, cascode=None, fingers=None, reference=None, ring_width=0.6, name="test_mirror"):
@@ -75,8 +75,8 @@ def point(x, y):
     return db.Region(db.Box(nm.x - 1, nm.y - 1, nm.x + 1, nm.y + 1))
 
 
-def test_issue_tracks_apart():
-    cell, record = draw(**ISSUE, name="test_issue_tracks")
+def test_wide_reference_tracks_apart():
+    cell, record = draw(**WIDE_REFERENCE, name="test_wide_reference_tracks")
     source_y, drain_y = record.levels
     print(f"cascode tracks at {source_y} and {drain_y} um")
     met2 = region(cell, "met2")
@@ -93,8 +93,8 @@ def test_issue_tracks_apart():
     assert met3.count() == 2 * len(record.cascodes) + 1
 
 
-def test_issue_vias_enclosed():
-    cell, _ = draw(**ISSUE, name="test_issue_vias")
+def test_wide_reference_vias_enclosed():
+    cell, _ = draw(**WIDE_REFERENCE, name="test_wide_reference_vias")
     for cut, below, above in (("via", "met1", "met2"), ("via2", "met2", "met3")):
         cuts = region(cell, cut)
         outside = (cuts - region(cell, below)) + (cuts - region(cell, above))
@@ -102,8 +102,8 @@ def test_issue_vias_enclosed():
         assert outside.is_empty()
 
 
-def test_issue_reference_drop_on_strap():
-    cell, record = draw(**ISSUE, name="test_issue_drop")
+def test_wide_reference_reference_drop_on_strap():
+    cell, record = draw(**WIDE_REFERENCE, name="test_wide_reference_drop")
     strap = record.rows[0].device.strap
     pin = record.pins["A"][0]
     x, y = pin.center[0], strap.center[1]
@@ -113,8 +113,8 @@ def test_issue_reference_drop_on_strap():
     assert not region(cell, "via").interacting(point(x, y)).is_empty()
 
 
-def test_issue_cascode_gate_on_joined_strap():
-    cell, record = draw(**ISSUE, name="test_issue_gate")
+def test_wide_reference_cascode_gate_on_joined_strap():
+    cell, record = draw(**WIDE_REFERENCE, name="test_wide_reference_gate")
     joined = record.cascode_strap
     x = record.pins["cas"][0].center[0]
     print(f"cascode gate at x {x} um, joined strap from {joined.x0} to {joined.x1} um")

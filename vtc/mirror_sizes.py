@@ -25,7 +25,7 @@ class Size:
 
 # Unit widths by group with R as the reference, and cascodes as (w, l)
 SIZES = [
-    # The pfet, its reference cascode wider than the matched row
+    # A pfet whose reference cascode is wider than the matched row
     Size("pfet", {"R": [2.905], "O": [2.905]}, 1.575, 0.6, cascode=(0.6, 13.8), fingers={"R": 2, "O": 1}),
     # Narrowest fingers and shortest gates
     Size("nfet", {"R": [0.42], "O": [0.42]}, 0.5, 0.29),

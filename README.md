@@ -104,6 +104,30 @@ The pair's pins carry no labels until you place some. The mirror labels each gro
 
 A `gate=NET` group holds the fingers whose gate is on NET, and a `drain=NET` group the fingers with a diffusion terminal on NET. With `:COUNT`, the group must have exactly that many fingers. Each side of the pair has two units of two fingers, 4 fingers in all. A mirror unit is two cells of two fingers, so bias has 4 fingers and tail 8. The option `--gate bias` counts only the fingers whose gate is on bias, which keeps the pair out of `drain=tail`, because the pair's sources are on tail as well.
 
+## Sizes the primitives accept
+
+Every primitive takes lengths in um on the 5 nm drawing grid, and draws every contact and via at its exact rule size for any value it accepts, odd multiples of 5 nm among them. What a primitive cannot draw cleanly it refuses with `fogmatch.errors.ParameterError`, a `ValueError` whose message names the parameter, its value, the limit and the rule. The sizes cells (see below) hold each primitive at the ends of these ranges for the sign-off's DRC, LVS and extraction, and tests/test_parameter_grid.py calls every primitive over a fixed grid of values around them, in which each call must draw or refuse.
+
+| Primitive | Parameter | Accepted | Refused with, for example |
+|---|---|---|---|
+| `mos` | `kind` | `nfet`, `pfet` | `kind must be one of nfet, pfet, not 'nmos'` |
+| `mos` | `w` | 0.42 um to 100 um, one width or one per finger | `w = 0.4 um is below the thick-oxide minimum of 0.42 um for nfet` or `w = 100.005 um is above 100 um, the widest that the kit's models of pfet cover` |
+| `mos` | `w`, against the ring | every part of the row within 15 um of the taps of a ring 0.4 um from the diffusion | `w = 28.075 um is above 28.07 um, the widest finger of a row of 8 gates 5.0 um long whose diffusion lies within 15 um of the taps of its guard ring (LU.2)` |
+| `mos` | `l` | 0.5 um to 20.2 um | `l = 20.205 um is above 20.2 um, the longest that the kit's models of nfet cover` |
+| `mos` | `fingers` | a whole number from 1, even with dummies | `fingers must be even with dummies, so that both row ends are sources, not 3` |
+| `guard_ring` | `width` | 0.29 um and wider | `width = 0.285 um is below 0.29 um, one licon with its tap enclosure (licon.1, licon.5c)` |
+| `guard_ring` | `box` | corners on the grid, sides of 1.07 um or more | `box ... is too small for a ring, whose inside takes hvntm at least 1.07 um wide (hvntm.1, hvntm.6a)` |
+| `pair` | `w` | 1.39 um to 100 um, within reach of the ring's taps | `w = 1.385 um is too narrow for three met2 tracks 0.5 um apart over the fingers, at least 1.39 um (m2.1, m2.2, via.5a)` or `w = 14.305 um is above 14.3 um for the cross pattern, beyond which part of the diffusion lies more than 15 um from the taps of the guard ring (LU.2)` |
+| `pair` | `units`, `fingers`, `pattern` | even units from 2, even fingers from 2, `abba` or `cross` | `units must be even for the abba pattern, so that A and B share a centroid, not 3` |
+| `mirror` | unit widths | from 0.42 um (0.86 um for three groups), within reach of the ring's taps | `the widest finger w = 0.855 um is below 0.86 um, the least that holds 3 drain tracks over a matched row at the met2 spacing of 0.14 um (m2.2)` or `w = 14.305 um is above 14.3 um, beyond which the strap side of a matched row lies more than 15 um from the taps of its ring (LU.2)` |
+| `mirror` | cascode w and l | as for `mos`, the cascode row in a ring of its own | the messages of `mos` |
+| `mim` | `w`, `l` | 2 um to 30 um | `w = 30.005 um is outside 2 um to 30 um, the sides the kit allows for one sky130_fd_pr__cap_mim_m3_1` |
+| `cap_array` | unit `w` | as for `mim`, and 2.88 um or more with a `downward` key | `w = 2.875 um is too narrow for the bottom-plate lead of a downward key: kept m3.2 (0.3 um) clear of the lead before it, ...` |
+| `cap_array` | `column_gap` | 1.48 um and more | `column_gap = 1.475 um is below 1.48 um, which keeps capm.11 (1.34 um) from a capm to its neighbour's met3` |
+| `common_centroid` | counts and rows | any counts on any rows, but odd counts only on odd rows and at most one net of one unit | `counts {'A': 3, 'B': 2} on rows = 2: nets ['A'] have odd counts, and on an even number of rows the centre falls between two rows, ...` |
+
+The `l` of `pair` and `mirror` and every ring width follow the limits of `mos` and `guard_ring`, with the same messages. A finger narrower than about 0.71 um holds a single contact in each region, and its met1 strip is lengthened to 0.32 um, away from the gate strap, for the least met1 area (m1.6). The latch-up limit depends on the row, because it is measured as Magic's latch-up rules measure it, along x or y from the middle of the nearest ring wall. A short row of wide fingers is reached from the ring's side walls, so two 100 um fingers 1 um long are drawn, while a row of eight 5 um gates takes fingers up to 28.07 um. The rows of a cross-quad pair and of a mirror face each other across their gate straps, so their strap sides lie a whole finger from the ring, and in long rows they take up to 14.3 um with a ring 0.6 um wide. `common_centroid` widens its grid where the odd counts need room, so `{"A": 3, "B": 4, "C": 1}` on 3 rows gives `DBDAB`, `DACDD`, `BDABD`.
+
 ## Cells
 
 ### vtc_ramp
@@ -139,9 +163,17 @@ vtc_comparator marks the crossing of B_P and B_N. An n-channel input pair of 100
 | STOP | output | 3.3 V logic, high once the ramps have crossed |
 | VDD, VSS | supply | supply and ground |
 
-### mim_sizes
+### Sizes cells
 
-mim_sizes is not part of the converter. It holds one cap_mim_m3_1 unit of the least (2 um x 2 um), the hold array's (9.6 um x 9.6 um) and the greatest (30 um x 30 um) size that `fogmatch.mim` draws, each with both plates on ports (A0 to A2 on the top plates, B0 to B2 on the bottom plates). It is listed in signoff/vtc.toml so that the sign-off's DRC, LVS and extraction judge the primitive at both ends of its range.
+The sizes cells are not part of the converter. They are listed in signoff/vtc.toml so that the sign-off's DRC, LVS and extraction judge each primitive at both ends of its range, and each has its own schematic in cells/. Every instance sits in its own guard ring, or in one substrate ring for the MIM cells, with its pins on ports numbered by instance. The sizes are fixed in the generators, whose lists give each instance's parameters.
+
+| Cell | Generator | Holds |
+|---|---|---|
+| mos_sizes | vtc/mos_sizes.py | 8 rows of both kinds: the narrowest finger (0.42 um) with one and two fingers, the shortest and longest gate, odd multiples of 5 nm (2.905 um x 1.005 um, 0.665 um x 0.505 um), fingers of two widths with dummies, the widest finger that its ring reaches in a row of eight gates (28.07 um), two 100 um fingers, and rings of 0.29 um to 1.055 um |
+| pair_sizes | vtc/pair_sizes.py | 6 pairs in both patterns: the narrowest finger (1.39 um), an odd multiple of 5 nm, two and four units of two and four fingers, the longest gate, the widest cross-quad finger that its ring reaches (14.3 um) and a 100 um ABBA pair |
+| mirror_sizes | vtc/mirror_sizes.py | 8 mirrors of both kinds, with and without cascodes: 0.42 um and 14.3 um fingers, gates from 0.5 um to 20.2 um, cascodes of 0.42 um x 0.5 um, 0.6 um x 13.8 um and 28.06 um x 20.2 um, a ratioed unit, and reference groups that are not first or whose cascodes are wider than the matched rows |
+| array_sizes | vtc/array_sizes.py | 4 arrays: 2 um units with 3, 4 and 1 units on 3 rows, one 30 um unit, 2.005 um x 4.995 um units on one row, and 2.885 um x 2 um units with a downward key |
+| mim_sizes | vtc/mim_sizes.py | one cap_mim_m3_1 unit of the least (2 um x 2 um), the hold array's (9.6 um x 9.6 um) and the greatest (30 um x 30 um) size, with A0 to A2 on the top plates and B0 to B2 on the bottom plates |
 
 ## Layout checks
 
