@@ -7,7 +7,7 @@ import gdstk
 from fogmatch.errors import ParameterError
 from fogmatch.mos import STRAP_GAP, STRAP_HEIGHT, mos
 from fogmatch.ring import DEVICE_GAP
-from fogmatch.route import WIDTHS, horizontal, label, pad_side, vertical, via_stack
+from fogmatch.route import VIA1_INSET, VIA2_INSET, WIDTHS, horizontal, label, pad_side, vertical, via_stack
 from fogmatch.shapes import Box, Placement, placed, rect, tap_reach
 from fogmatch.tech import GRID, LATCH_UP, RULES, snap, snap_down, snap_up
 
@@ -33,11 +33,6 @@ PIN_PITCH = 0.8
 # Least centre distances of two met2 tracks and of two met3 verticals
 MET2_PITCH = WIDTHS["met2"] + RULES["m2.2"]
 MET3_PITCH = WIDTHS["met3"] + RULES["m3.2"]
-
-# A via1 sits this far inside the end of a met1 strip or strap (via.5a along it),
-# and a via2 this far inside the end of a met2 track (via2.5)
-VIA_INSET = RULES["via.1a"] / 2 + RULES["via.5a"]
-VIA2_INSET = RULES["via2.1a"] / 2 + RULES["via2.5"]
 
 # A via1 beyond the end of its strip gets a pad as wide as via.5a needs across
 # the strip, so that via.4a is enough along it
@@ -131,7 +126,7 @@ def default_pattern(units):
 
 def via_band(strip):
     """Lowest and highest centre of a via1 that a met1 strip holds as drawn."""
-    return snap(strip.y0 + VIA_INSET), snap(strip.y1 - VIA_INSET)
+    return snap(strip.y0 + VIA1_INSET), snap(strip.y1 - VIA1_INSET)
 
 
 def inside(value, band):
@@ -345,12 +340,12 @@ def mirror(
         high = snap_down(device.diff.x1 + TRACK_END - VIA2_INSET)
         sources[group] = Vertical(low, high, min(track_y[group]) - VIA_REACH, source_y + VIA_REACH)
         if group == reference:
-            low = max(low, snap_up(strap.x0 + VIA_INSET))
-            high = min(high, snap_down(strap.x1 - VIA_INSET))
+            low = max(low, snap_up(strap.x0 + VIA1_INSET))
+            high = min(high, snap_down(strap.x1 - VIA1_INSET))
             drains[group] = Vertical(low, high, strap_y - VIA_REACH, edge)
         else:
             drains[group] = Vertical(low, high, drain_y - VIA_REACH, edge)
-    gate = Vertical(snap_up(joined.x0 + VIA_INSET), snap_down(joined.x1 - VIA_INSET), gate_y - VIA_REACH, edge)
+    gate = Vertical(snap_up(joined.x0 + VIA1_INSET), snap_down(joined.x1 - VIA1_INSET), gate_y - VIA_REACH, edge)
     verticals = list(sources.values()) + list(drains.values()) + [gate]
 
     # Keep the verticals at a quarter of each group from its middle, and the gate in the middle of the widest, where they clear
@@ -375,7 +370,7 @@ def mirror(
                 drains[group].x = snap(sources[group].x + MET3_PITCH)
         if not clear(verticals):
             gate.x = snap(drains[reference].x - MET3_PITCH)
-            joined = Box(snap(gate.x - VIA_INSET), joined.y0, joined.x1, joined.y1)
+            joined = Box(snap(gate.x - VIA1_INSET), joined.y0, joined.x1, joined.y1)
     rect(cell, "met1", joined)
 
     # Draw the verticals with their vias

@@ -23,7 +23,7 @@ from fogmatch.mos import (
     tag,
 )
 from fogmatch.ring import DEVICE_GAP
-from fogmatch.route import horizontal, vertical, via_stack
+from fogmatch.route import VIA1_INSET, horizontal, vertical, via_stack
 from fogmatch.shapes import Box, Placement, largest, placed, rect, tap_reach
 from fogmatch.tech import DEVICES, GRID, LATCH_UP, RULES, on_grid, snap, snap_down
 
@@ -33,9 +33,6 @@ PATTERNS = ("abba", "cross")
 # other, a B gate of one row ends this far from an A gate of the other at the
 # same x, so it holds poly.2 as well as li.3
 BAND_GAP = math.ceil(10 * max(RULES["poly.2"], RULES["li.3"]) - 1e-9) / 10
-
-# A via1 centre stays this far inside the met1 of a region
-VIA_REACH = RULES["via.1a"] / 2 + RULES["via.5a"]
 
 # Pin verticals, A on the left and B on the right of the middle
 PIN_ORDER = ["a_gate", "a_drain", "source", "b_drain", "b_gate"]
@@ -98,8 +95,8 @@ def is_length(value):
 def track_levels(w):
     """Heights of the three tracks over a row of a finger width, spread over the met1 of its regions."""
     strip, _ = column(gdstk.Cell("probe"), 0.0, w, 0.0)
-    low = math.ceil((strip.y0 + VIA_REACH) / GRID - 1e-6) * GRID
-    high = math.floor((strip.y1 - VIA_REACH) / GRID + 1e-6) * GRID
+    low = math.ceil((strip.y0 + VIA1_INSET) / GRID - 1e-6) * GRID
+    high = math.floor((strip.y1 - VIA1_INSET) / GRID + 1e-6) * GRID
     return [snap(low), snap((low + high) / 2), snap(high)]
 
 

@@ -46,6 +46,11 @@ def vertical(cell, layer, x, y0, y1, width=None):
     return strap(cell, layer, Box(x - half, min(y0, y1), x + half, max(y0, y1)))
 
 
+# A via1 centre stays this far inside the end of a met1 strip or strap (via.5a
+# along it), and a via2 centre this far inside the end of a met2 track (via2.5)
+VIA1_INSET = RULES["via.1a"] / 2 + RULES["via.5a"]
+VIA2_INSET = RULES["via2.1a"] / 2 + RULES["via2.5"]
+
 # Least area of an isolated pad on each metal
 AREAS = {"met1": RULES["m1.6"], "met2": RULES["m2.6"], "met3": RULES["m3.6"], "met4": RULES["m4.4a"]}
 

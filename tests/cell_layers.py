@@ -5,11 +5,11 @@ import klayout.db as db
 from fogmatch.tech import LAYERS
 
 
-def region(cell, layer):
-    """Merge the shapes of one named layer of a cell into a region in nm."""
+def region(cell, layer, depth=None):
+    """Merge the shapes of one named layer of a cell, its references flattened to a depth, into a region in nm."""
     number, datatype = LAYERS[layer]
     shapes = db.Region()
-    for polygon in cell.get_polygons(layer=number, datatype=datatype):
+    for polygon in cell.get_polygons(depth=depth, layer=number, datatype=datatype):
         shapes.insert(db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]))
     shapes.merge()
     return shapes
@@ -23,11 +23,7 @@ def odd_cuts(cell, depth=None):
     """Cuts of a cell, its references flattened to a depth, that are not squares of their rule side, as (layer, box in nm)."""
     found = []
     for layer, side in CUT_SIDES.items():
-        number, datatype = LAYERS[layer]
-        shapes = db.Region()
-        for polygon in cell.get_polygons(depth=depth, layer=number, datatype=datatype):
-            shapes.insert(db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]))
-        for polygon in shapes.each():
+        for polygon in region(cell, layer, depth).each():
             box = polygon.bbox()
             if not polygon.is_box() or box.width() != round(side * 1000) or box.height() != round(side * 1000):
                 found.append((layer, box))

@@ -7,7 +7,8 @@ import pytest
 
 from cell_layers import region
 from fogmatch.errors import ParameterError
-from fogmatch.mirror import RING_SPLIT, VIA_INSET, default_pattern, mirror
+from fogmatch.mirror import RING_SPLIT, default_pattern, mirror
+from fogmatch.route import VIA1_INSET
 from fogmatch.tech import RULES
 from vtc import mirror_sizes, ramp
 
@@ -108,7 +109,7 @@ def test_wide_reference_reference_drop_on_strap():
     pin = record.pins["A"][0]
     x, y = pin.center[0], strap.center[1]
     print(f"reference drop at x {x} um, strap from {strap.x0} to {strap.x1} um, pin down to {pin.y0} um")
-    assert strap.x0 + VIA_INSET - 1e-9 <= x <= strap.x1 - VIA_INSET + 1e-9
+    assert strap.x0 + VIA1_INSET - 1e-9 <= x <= strap.x1 - VIA1_INSET + 1e-9
     assert pin.y0 <= y
     assert not region(cell, "via").interacting(point(x, y)).is_empty()
 
@@ -118,7 +119,7 @@ def test_wide_reference_cascode_gate_on_joined_strap():
     joined = record.cascode_strap
     x = record.pins["cas"][0].center[0]
     print(f"cascode gate at x {x} um, joined strap from {joined.x0} to {joined.x1} um")
-    assert joined.x0 + VIA_INSET - 1e-9 <= x <= joined.x1 - VIA_INSET + 1e-9
+    assert joined.x0 + VIA1_INSET - 1e-9 <= x <= joined.x1 - VIA1_INSET + 1e-9
     assert not (region(cell, "via") & region(cell, "met1")).interacting(point(x, joined.center[1])).is_empty()
 
 

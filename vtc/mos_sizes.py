@@ -4,7 +4,7 @@ import gdstk
 
 from fogmatch.mos import mos
 from fogmatch.ring import DEVICE_GAP, guard_ring, walls
-from fogmatch.route import horizontal, label, via_stack
+from fogmatch.route import VIA1_INSET, horizontal, label, via_stack
 from fogmatch.shapes import Box, Placement, placed
 from fogmatch.tech import snap
 
@@ -26,16 +26,13 @@ ROWS = [
 # Rings stand this far apart, beyond the spacing of two thick-oxide wells
 RING_SPACING = 4.0
 
-# A via to a drain track stays this far inside each strip end
-VIA_INSET = 0.16
-
 
 def drain_track(cell, device):
     """Join the drains of a row on a met2 track and return the metal to label."""
     drains = device.drains
     if len(drains) == 1:
         return drains[0].strip
-    y = snap(max(region.strip.y0 for region in drains) + VIA_INSET)
+    y = snap(max(region.strip.y0 for region in drains) + VIA1_INSET)
     for region in drains:
         via_stack(cell, region.x, y, "met1", "met2")
     return horizontal(cell, "met2", drains[0].x - 0.2, drains[-1].x + 0.2, y)
