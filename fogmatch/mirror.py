@@ -9,7 +9,7 @@ from fogmatch.mos import STRAP_GAP, STRAP_HEIGHT, mos
 from fogmatch.ring import DEVICE_GAP
 from fogmatch.route import VIA1_INSET, VIA2_INSET, WIDTHS, horizontal, label, pad_side, vertical, via_stack
 from fogmatch.shapes import Box, Placement, placed, rect, tap_reach
-from fogmatch.tech import GRID, LATCH_UP, RULES, snap, snap_down, snap_up
+from fogmatch.tech import GRID, LATCH_UP, RING_WIDTH, RULES, snap, snap_down, snap_up
 
 # Gap between the diffusions of two cascode groups
 GROUP_GAP = 1.0
@@ -195,48 +195,82 @@ def clear(verticals):
     return True
 
 
+@dataclass(frozen=True)
+class Cascode:
+    """A cascode row over the matched rows: each group's cascode fingers of w by l, their gates joined on gate.
+
+    Spare is the room left on the row's right for other devices in the same ring.
+    """
+
+    w: float
+    l: float
+    fingers: dict
+    gate: str
+    spare: float = 0.0
+
+
+@dataclass
+class Layout:
+    kind: str
+    rows: list
+    groups: dict
+    cascodes: dict
+    first: list
+    base: float
+    span: float
+    matched: Box
+    cascode_box: Box
+    spare: Box
+    ring_width: float
+
+
 def mirror(
-    kind,
-    units,
-    l,
-    cascode_w,
-    cascode_l,
-    cascode_fingers,
-    reference,
-    outputs,
-    cascode_gate,
-    pattern=None,
-    spare=0.0,
-    ring_width=0.6,
-    name="mirror",
+    kind, units, *, l, reference, outputs=None, cascode=None, pattern=None, ring_width=RING_WIDTH, name="mirror"
 ):
     """A current mirror of ratioed unit devices about a common centroid.
 
     Units maps each group, named after its mirror drain net, to the widths of
     its units. A unit is two cells of two fingers, one cell in each matched
     row at point-symmetric places, so every group's gate centroid is the array
-    centre. The reference group's cascode drain is tied to the mirror gates,
-    and its cascodes are placed first, over the gate strap. The record holds
-    the ring boxes, the space left for other devices beside the cascodes, and
-    met3 pins at the top edge. With cascode_fingers None there is no cascode
-    row, the reference drain is tied to the gates and every group's drain is
-    its pin. Each group's drain tracks are labelled with its name, which names
-    the net in a layout check.
+    centre. Outputs names each group's pin net, the group's own name unless
+    given. The reference group's drain is tied to the mirror gates, through
+    its cascode when there is one. With a Cascode the reference cascodes are
+    placed first, over the gate strap, and the record holds the space left for
+    other devices beside them. Without one every group's drain is its pin. The
+    record holds the ring boxes and met3 pins at the top edge. Each group's
+    drain tracks are labelled with its name, which names the net in a layout
+    check.
 
     Fingers wider than the taps of their ring reach (LU.2, LU.3) are refused,
     and so are matched rows too narrow for one met2 drain track a group.
     """
+    outputs = dict(outputs) if outputs is not None else {group: group for group in units}
+    pattern = check_parameters(kind, units, reference, outputs, cascode, pattern)
+    cell = gdstk.Cell(name)
+    layout = place(cell, kind, units, l, cascode, pattern, reference, ring_width)
+    track_y = route_matched(cell, layout, units)
+    if cascode is None:
+        return plain_pins(cell, layout, reference, outputs, track_y)
+    return route_cascodes(cell, layout, cascode, reference, outputs, track_y)
+
+
+def check_parameters(kind, units, reference, outputs, cascode, pattern):
+    """Refuse groups that do not agree and return the order of the cells of row 1."""
     if kind not in ("nfet", "pfet"):
         raise ParameterError(f"kind must be 'nfet' or 'pfet', not {kind!r}")
-    cascoded = cascode_fingers is not None
-    if reference not in units or set(outputs) != set(units) or (cascoded and set(cascode_fingers) != set(units)):
-        raise ParameterError("units, outputs and cascode_fingers must name the same groups, reference among them")
+    if reference not in units or set(outputs) != set(units):
+        raise ParameterError("units and outputs must name the same groups, reference among them")
+    if cascode is not None and set(cascode.fingers) != set(units):
+        raise ParameterError("cascode fingers must name the same groups as units")
     pattern = list(pattern) if pattern else default_pattern(units)
     for group, widths in units.items():
         if pattern.count(group) != len(widths):
             raise ParameterError(f"pattern holds {pattern.count(group)} cells of {group}, not {len(widths)}")
+    return pattern
 
-    cell = gdstk.Cell(name)
+
+def place(cell, kind, units, l, cascode, pattern, reference, ring_width):
+    """Place the matched rows and the cascodes, set the ring boxes and refuse what the ring taps cannot reach."""
     tie = DEVICE_GAP + snap_up(ring_width / 2)
 
     # Give each cell its unit's width, the n-th unit of a group taking the group's n-th cell in row 1
@@ -272,21 +306,23 @@ def mirror(
         base += ring_width + RING_SPLIT
     cascodes = {}
     x = rows[0].device.strap.x0
-    order = [reference] + [group for group in (cascode_fingers or {}) if group != reference] if cascoded else []
+    order = [reference] + [group for group in cascode.fingers if group != reference] if cascode else []
     for group in order:
-        group_cell, device = mos(kind, cascode_w, cascode_l, cascode_fingers[group])
+        group_cell, device = mos(kind, cascode.w, cascode.l, cascode.fingers[group])
         placement = Placement(x, base)
         cell.add(placement.reference(group_cell))
         cascodes[group] = placed(device, placement)
         x = cascodes[group].diff.x1 + GROUP_GAP
-    spare_box = Box(x, base, x + spare, base + cascode_w) if cascoded else None
+    spare = Box(x, base, x + cascode.spare, base + cascode.w) if cascode else None
     span = max(length, x)
 
     # Set the ring boxes, one around the matched rows and one around the cascodes
-    right = max(span, spare_box.x1 if cascoded else span) + DEVICE_GAP
+    right = max(span, spare.x1 if cascode else span) + DEVICE_GAP
     matched = Box(-DEVICE_GAP, -DEVICE_GAP, right, rows[1].device.diff.y1 + DEVICE_GAP)
-    top = base + cascode_w + STRAP_GAP + STRAP_HEIGHT + DEVICE_GAP if cascoded else None
-    cascode_box = Box(matched.x0, base - DEVICE_GAP, right, top) if cascoded else None
+    cascode_box = None
+    if cascode:
+        top = base + cascode.w + STRAP_GAP + STRAP_HEIGHT + DEVICE_GAP
+        cascode_box = Box(matched.x0, base - DEVICE_GAP, right, top)
 
     # Refuse fingers that the taps of their ring cannot reach
     reach = DEVICE_GAP + snap_up(ring_width / 2)
@@ -294,28 +330,35 @@ def mirror(
         kind, [row.device for row in rows], matched, ring_width,
         "w", tallest, snap_down(RULES[LATCH_UP[kind]] - reach), "the strap side of a matched row",
     )
-    if cascoded:
+    if cascode:
         limit = snap_down(2 * (RULES[LATCH_UP[kind]] - reach) - STRAP_GAP - STRAP_HEIGHT)
         check_latch_up(
             kind, list(cascodes.values()), cascode_box, ring_width,
-            "cascode_w", cascode_w, limit, "the middle of a cascode finger",
+            "cascode.w", cascode.w, limit, "the middle of a cascode finger",
         )
+    return Layout(kind, rows, groups, cascodes, first, base, span, matched, cascode_box, spare, ring_width)
 
-    # Run one drain track per group over each matched row
-    track_y = matched_tracks(rows, units, first, tallest)
-    for index, row in enumerate(rows):
+
+def route_matched(cell, layout, units):
+    """Run one labelled drain track a group over each matched row and drop its drains onto it."""
+    track_y = matched_tracks(layout.rows, units, layout.first, max(layout.first))
+    for index, row in enumerate(layout.rows):
         for group in units:
-            track = horizontal(cell, "met2", 0, span, track_y[group][index])
+            track = horizontal(cell, "met2", 0, layout.span, track_y[group][index])
             label(cell, "met2", group, Box(track.x0, track.y0, track.x0 + 0.6, track.y1))
         drains = row.device.drains
         for position, group in enumerate(row.cells):
             land(cell, drains[position].strip, track_y[group][index])
+    return track_y
 
-    if not cascoded:
-        return plain_pins(cell, kind, rows, groups, reference, outputs, track_y, matched, ring_width)
+
+def route_cascodes(cell, layout, cascode, reference, outputs, track_y):
+    """Join the cascodes to their matched tracks and carry their drains and joined gates up to the top edge."""
+    cascodes = layout.cascodes
+    base = layout.base
 
     # Run source and drain tracks over each cascode group
-    source_y, drain_y = cascode_tracks(cascodes, base, cascode_w)
+    source_y, drain_y = cascode_tracks(cascodes, base, cascode.w)
     for device in cascodes.values():
         horizontal(cell, "met2", device.diff.x0 - TRACK_END, device.diff.x1 + TRACK_END, source_y)
         horizontal(cell, "met2", device.diff.x0 - TRACK_END, device.diff.x1 + TRACK_END, drain_y)
@@ -329,8 +372,8 @@ def mirror(
     joined = Box(straps[0].x0, straps[0].y0, straps[-1].x1, straps[0].y1)
 
     # Set the verticals: each source down to its matched tracks, each drain up to the edge, the reference's from the strap
-    edge = top + ring_width + EDGE_MARGIN
-    strap = rows[0].device.strap
+    edge = layout.cascode_box.y1 + layout.ring_width + EDGE_MARGIN
+    strap = layout.rows[0].device.strap
     strap_y = strap.center[1]
     gate_y = joined.center[1]
     sources = {}
@@ -346,31 +389,7 @@ def mirror(
         else:
             drains[group] = Vertical(low, high, drain_y - VIA_REACH, edge)
     gate = Vertical(snap_up(joined.x0 + VIA1_INSET), snap_down(joined.x1 - VIA1_INSET), gate_y - VIA_REACH, edge)
-    verticals = list(sources.values()) + list(drains.values()) + [gate]
-
-    # Keep the verticals at a quarter of each group from its middle, and the gate in the middle of the widest, where they clear
-    for group, device in cascodes.items():
-        center = device.diff.center[0]
-        offset = snap(min(device.diff.width / 4, 2.0))
-        sources[group].x = snap(center - offset)
-        drains[group].x = snap(center + offset)
-    widest = max(cascodes.values(), key=lambda device: device.diff.width)
-    gate.x = snap(widest.diff.center[0])
-
-    # Move them where they clash: the reference drain to the start of the strap, every source a met3 pitch
-    # from its drain, and the gate, if the middle of the widest group is still taken, left of the cascodes
-    # on a longer strap
-    if not clear(verticals):
-        for group in cascodes:
-            if group == reference:
-                drains[group].x = drains[group].low
-                sources[group].x = snap(drains[group].x + MET3_PITCH)
-            else:
-                sources[group].x = sources[group].low
-                drains[group].x = snap(sources[group].x + MET3_PITCH)
-        if not clear(verticals):
-            gate.x = snap(drains[reference].x - MET3_PITCH)
-            joined = Box(snap(gate.x - VIA1_INSET), joined.y0, joined.x1, joined.y1)
+    joined = spread_verticals(cascodes, sources, drains, gate, joined, reference)
     rect(cell, "met1", joined)
 
     # Draw the verticals with their vias
@@ -387,16 +406,18 @@ def mirror(
         pins.setdefault(outputs[group], []).append(vertical(cell, "met3", drain.x, drain.bottom, drain.top))
         via_stack(cell, drain.x, drain_y, "met2", "met3")
     via_stack(cell, gate.x, gate_y, "met1", "met3")
-    pins.setdefault(cascode_gate, []).append(vertical(cell, "met3", gate.x, gate.bottom, gate.top))
+    pins.setdefault(cascode.gate, []).append(vertical(cell, "met3", gate.x, gate.bottom, gate.top))
 
-    extent = Box(matched.x0 - ring_width, matched.y0 - ring_width, right + ring_width, edge)
+    matched = layout.matched
+    ring_width = layout.ring_width
+    extent = Box(matched.x0 - ring_width, matched.y0 - ring_width, matched.x1 + ring_width, edge)
     record = Mirror(
-        kind,
-        rows,
-        groups,
+        layout.kind,
+        layout.rows,
+        layout.groups,
         cascodes,
-        [matched, cascode_box],
-        spare_box,
+        [matched, layout.cascode_box],
+        layout.spare,
         joined,
         (source_y, drain_y),
         pins,
@@ -404,6 +425,37 @@ def mirror(
         cell,
     )
     return cell, record
+
+
+def spread_verticals(cascodes, sources, drains, gate, joined, reference):
+    """Place the cascode verticals where they clear each other and return the joined gate strap."""
+
+    # Keep the verticals at a quarter of each group from its middle, and the gate in the middle of the widest
+    for group, device in cascodes.items():
+        center = device.diff.center[0]
+        offset = snap(min(device.diff.width / 4, 2.0))
+        sources[group].x = snap(center - offset)
+        drains[group].x = snap(center + offset)
+    widest = max(cascodes.values(), key=lambda device: device.diff.width)
+    gate.x = snap(widest.diff.center[0])
+    verticals = list(sources.values()) + list(drains.values()) + [gate]
+    if clear(verticals):
+        return joined
+
+    # Move them where they clash: the reference drain to the start of the strap and every source a met3 pitch from its drain
+    for group in cascodes:
+        if group == reference:
+            drains[group].x = drains[group].low
+            sources[group].x = snap(drains[group].x + MET3_PITCH)
+        else:
+            sources[group].x = sources[group].low
+            drains[group].x = snap(sources[group].x + MET3_PITCH)
+    if clear(verticals):
+        return joined
+
+    # Move the gate left of the cascodes on a longer strap if the middle of the widest group is still taken
+    gate.x = snap(drains[reference].x - MET3_PITCH)
+    return Box(snap(gate.x - VIA1_INSET), joined.y0, joined.x1, joined.y1)
 
 
 def matched_tracks(rows, units, first, tallest):
@@ -470,8 +522,9 @@ def cascode_tracks(cascodes, base, cascode_w):
     return snap(base + levels[0]), snap(base + levels[1])
 
 
-def plain_pins(cell, kind, rows, groups, reference, outputs, track_y, matched, ring_width):
+def plain_pins(cell, layout, reference, outputs, track_y):
     """Carry each group's drain tracks up to the top edge of a mirror without cascodes."""
+    matched, ring_width, rows = layout.matched, layout.ring_width, layout.rows
     edge = matched.y1 + ring_width + EDGE_MARGIN
     strap_y = rows[0].device.strap.center[1]
     middle = snap(rows[0].device.strap.center[0])
@@ -489,5 +542,5 @@ def plain_pins(cell, kind, rows, groups, reference, outputs, track_y, matched, r
         pins.setdefault(outputs[group], []).append(vertical(cell, "met3", x, bottom, edge))
 
     extent = Box(matched.x0 - ring_width, matched.y0 - ring_width, matched.x1 + ring_width, edge)
-    record = Mirror(kind, rows, groups, {}, [matched], None, None, (), pins, extent, cell)
+    record = Mirror(layout.kind, rows, layout.groups, {}, [matched], None, None, (), pins, extent, cell)
     return cell, record

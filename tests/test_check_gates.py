@@ -9,7 +9,7 @@ import pytest
 
 from cases import array_cases, gate_cases
 from fogmatch import check
-from fogmatch.mirror import mirror
+from fogmatch.mirror import Cascode, mirror
 from fogmatch.mos import mos
 from fogmatch.ring import guard_ring
 from fogmatch.route import label
@@ -49,13 +49,10 @@ def draw_mirror(folder):
     cell, sink = mirror(
         "nfet",
         MIRROR_UNITS,
-        4.0,
-        5.0,
-        3.0,
-        MIRROR_CASCODES,
-        "nr",
-        MIRROR_OUTPUTS,
-        "ncas",
+        l=4.0,
+        reference="nr",
+        outputs=MIRROR_OUTPUTS,
+        cascode=Cascode(w=5.0, l=3.0, fingers=MIRROR_CASCODES, gate="ncas"),
         ring_width=RING_WIDTH,
         name="gates_mirror",
     )

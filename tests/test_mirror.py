@@ -7,7 +7,7 @@ import pytest
 
 from cell_layers import region
 from fogmatch.errors import ParameterError
-from fogmatch.mirror import RING_SPLIT, default_pattern, mirror
+from fogmatch.mirror import RING_SPLIT, Cascode, default_pattern, mirror
 from fogmatch.route import VIA1_INSET
 from fogmatch.tech import RULES
 from vtc import mirror_sizes, ramp
@@ -17,12 +17,14 @@ TOLERANCE = 0.005
 
 def build(kind, units=None):
     if kind == "nfet":
-        arguments = (units or ramp.N_UNITS, ramp.N_L, *ramp.N_CASCODE, ramp.N_CASCODE_FINGERS, "nr", ramp.N_OUTPUTS, "ncas")
-        pattern = ramp.N_PATTERN
+        cascode = Cascode(*ramp.N_CASCODE, ramp.N_CASCODE_FINGERS, "ncas")
+        arguments = dict(l=ramp.N_L, reference="nr", outputs=ramp.N_OUTPUTS, cascode=cascode, pattern=ramp.N_PATTERN)
+        units = units or ramp.N_UNITS
     else:
-        arguments = (units or ramp.P_UNITS, ramp.P_L, *ramp.P_CASCODE, ramp.P_CASCODE_FINGERS, "pr", ramp.P_OUTPUTS, "pcas")
-        pattern = ramp.P_PATTERN
-    return mirror(kind, *arguments, pattern=pattern, name=f"test_{kind}")[1]
+        cascode = Cascode(*ramp.P_CASCODE, ramp.P_CASCODE_FINGERS, "pcas")
+        arguments = dict(l=ramp.P_L, reference="pr", outputs=ramp.P_OUTPUTS, cascode=cascode, pattern=ramp.P_PATTERN)
+        units = units or ramp.P_UNITS
+    return mirror(kind, units, **arguments, name=f"test_{kind}")[1]
 
 
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])
@@ -63,11 +65,10 @@ WIDE_REFERENCE = dict(kind="pfet", units={"a": [2.905], "b": [2.905]}, l=1.575, 
 
 def draw(kind, units, l, cascode=None, fingers=None, reference=None, ring_width=0.6, name="test_mirror"):
     reference = reference or next(iter(units))
-    cascode_w, cascode_l = cascode or (None, None)
     outputs = {group: group.upper() for group in units}
+    cascode = Cascode(*cascode, fingers, "cas") if cascode else None
     return mirror(
-        kind, units, l, cascode_w, cascode_l, fingers, reference, outputs, "cas" if cascode else None,
-        ring_width=ring_width, name=name,
+        kind, units, l=l, reference=reference, outputs=outputs, cascode=cascode, ring_width=ring_width, name=name
     )
 
 
@@ -180,7 +181,7 @@ def test_cascode_width_limit(kind, rule):
     fingers = {"r": 1, "o": 1}
     print(f"{kind} cascodes of 28.07 um x 20.2 um")
     draw(kind, units, 1.0, (28.07, 20.2), fingers, name="test_lu_cascode")
-    with pytest.raises(ParameterError, match=rf"28\.075 um is above 28\.07 um.*\({rule}\)") as error:
+    with pytest.raises(ParameterError, match=rf"cascode\.w = 28\.075 um is above 28\.07 um.*\({rule}\)") as error:
         draw(kind, units, 1.0, (28.075, 20.2), fingers, name="test_lu_cascode")
     print(error.value)
 
@@ -200,3 +201,43 @@ def test_sizes_cell_builds():
     print(f"{top.name}: {len(mirrors)} mirrors, {len(top.labels)} labels")
     assert top.name == "mirror_sizes"
     assert len(mirrors) == len(mirror_sizes.SIZES)
+
+
+# The call
+
+def test_parameters_after_the_units_are_keyword_only():
+    units = {"r": [2.0], "o": [2.0]}
+    print("l and reference given by position")
+    with pytest.raises(TypeError):
+        mirror("nfet", units, 1.0, "r")
+
+
+def test_no_cascode_without_a_cascode_record():
+    _, record = mirror("nfet", {"r": [2.0], "o": [2.0, 2.0]}, l=1.0, reference="r")
+    print(f"rings {len(record.boxes)}, cascodes {list(record.cascodes)}, pins {sorted(record.pins)}")
+    assert len(record.boxes) == 1 and record.cascodes == {} and record.spare is None
+    assert sorted(record.pins) == ["o", "r"]
+
+
+def test_cascode_record_draws_the_row_and_its_spare_space():
+    cascode = Cascode(w=2.0, l=1.0, fingers={"r": 1, "o": 2}, gate="cas", spare=3.5)
+    _, record = mirror("nfet", {"r": [2.0], "o": [2.0, 2.0]}, l=1.0, reference="r", cascode=cascode)
+    print(f"cascodes {list(record.cascodes)}, spare {record.spare.width:.3f} um, pins {sorted(record.pins)}")
+    assert list(record.cascodes) == ["r", "o"]
+    assert record.spare.width == pytest.approx(3.5)
+    assert sorted(record.pins) == ["cas", "o", "r"]
+
+
+@pytest.mark.parametrize("fingers", [{"r": 1}, {"r": 1, "o": 1, "x": 1}])
+def test_cascode_fingers_of_other_groups_refused(fingers):
+    cascode = Cascode(w=2.0, l=1.0, fingers=fingers, gate="cas")
+    print(f"cascode fingers {fingers} for groups r and o")
+    with pytest.raises(ParameterError, match="cascode fingers must name the same groups as units"):
+        mirror("nfet", {"r": [2.0], "o": [2.0]}, l=1.0, reference="r", cascode=cascode)
+
+
+@pytest.mark.parametrize("reference, outputs", [("x", None), ("r", {"r": "R"})])
+def test_groups_that_disagree_refused(reference, outputs):
+    print(f"reference {reference}, outputs {outputs}")
+    with pytest.raises(ParameterError, match="units and outputs must name the same groups, reference among them"):
+        mirror("nfet", {"r": [2.0], "o": [2.0]}, l=1.0, reference=reference, outputs=outputs)

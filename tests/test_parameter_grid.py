@@ -7,7 +7,7 @@ from cell_layers import odd_cuts, off_grid
 from fogmatch.cap_array import DUMMY, cap_array, common_centroid
 from fogmatch.errors import ParameterError
 from fogmatch.mim import mim
-from fogmatch.mirror import mirror
+from fogmatch.mirror import Cascode, mirror
 from fogmatch.mos import mos
 from fogmatch.pair import pair
 from fogmatch.ring import guard_ring
@@ -61,11 +61,9 @@ def draw_mirror(case):
     units = {"ref": [w], "out": [w, w]}
     if case["reference"] == "last":
         units = {"out": units["out"], "ref": units["ref"]}
-    cascode = case["cascode"]
-    cascode_w, cascode_l = cascode if cascode else (None, None)
-    fingers = {"ref": 2, "out": 4} if cascode else None
+    cascode = Cascode(*case["cascode"], {"ref": 2, "out": 4}, "cas") if case["cascode"] else None
     outputs = {name: name.upper() for name in units}
-    return mirror(case["kind"], units, case["l"], cascode_w, cascode_l, fingers, "ref", outputs, "cas")[0]
+    return mirror(case["kind"], units, l=case["l"], reference="ref", outputs=outputs, cascode=cascode)[0]
 
 
 DRAWERS = {

@@ -102,10 +102,7 @@ def devices(name, specs):
 
 def plain_mirror(kind, units, l, reference, name):
     """A mirror without cascodes in a guard ring of its kind, with each group's drain as its pin."""
-    cell, record = mirror(
-        kind, units, l, None, None, None, reference,
-        {net: net for net in units}, None, ring_width=RING_WIDTH, name=name,
-    )
+    cell, record = mirror(kind, units, l=l, reference=reference, ring_width=RING_WIDTH, name=name)
     block = gdstk.Cell(f"{name}_ring")
     ring = guard_ring("p" if kind == "nfet" else "n", record.boxes[0], RING_WIDTH)[0]
     block.add(gdstk.Reference(cell), gdstk.Reference(ring))

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import gdstk
 
-from fogmatch.mirror import mirror
+from fogmatch.mirror import Cascode, mirror
 from fogmatch.ring import guard_ring, walls
 from fogmatch.route import label
 from fogmatch.tech import snap
@@ -62,18 +62,17 @@ def build():
     x = 0.0
     for index, size in enumerate(SIZES):
         tracks, pins, cascode_gate, supply = nets(index, size)
-        cascode_w, cascode_l = size.cascode or (None, None)
-        fingers = {tracks[group]: count for group, count in size.fingers.items()} if size.cascode else None
+        cascode = None
+        if size.cascode:
+            fingers = {tracks[group]: count for group, count in size.fingers.items()}
+            cascode = Cascode(*size.cascode, fingers, cascode_gate)
         cell, record = mirror(
             size.kind,
             {tracks[group]: widths for group, widths in size.units.items()},
-            size.l,
-            cascode_w,
-            cascode_l,
-            fingers,
-            tracks[size.reference],
-            {tracks[group]: pins[group] for group in size.units},
-            cascode_gate if size.cascode else None,
+            l=size.l,
+            reference=tracks[size.reference],
+            outputs={tracks[group]: pins[group] for group in size.units},
+            cascode=cascode,
             ring_width=size.ring_width,
             name=f"{NAME}_{index + 1}",
         )

@@ -2,7 +2,7 @@
 
 import gdstk
 
-from fogmatch.mirror import GROUP_GAP, mirror
+from fogmatch.mirror import GROUP_GAP, Cascode, mirror
 from fogmatch.mos import mos
 from fogmatch.ring import DEVICE_GAP, guard_ring, walls
 from fogmatch.route import horizontal, label, vertical, via_stack
@@ -80,14 +80,11 @@ def n_half():
     mirror_cell, sink = mirror(
         "nfet",
         N_UNITS,
-        N_L,
-        *N_CASCODE,
-        N_CASCODE_FINGERS,
-        "nr",
-        N_OUTPUTS,
-        "ncas",
+        l=N_L,
+        reference="nr",
+        outputs=N_OUTPUTS,
+        cascode=Cascode(*N_CASCODE, N_CASCODE_FINGERS, "ncas", spare),
         pattern=N_PATTERN,
-        spare=spare,
         ring_width=RING_WIDTH,
         name="vtc_ramp_n_mirror",
     )
@@ -139,14 +136,11 @@ def p_half():
     mirror_cell, source = mirror(
         "pfet",
         P_UNITS,
-        P_L,
-        *P_CASCODE,
-        P_CASCODE_FINGERS,
-        "pr",
-        P_OUTPUTS,
-        "pcas",
+        l=P_L,
+        reference="pr",
+        outputs=P_OUTPUTS,
+        cascode=Cascode(*P_CASCODE, P_CASCODE_FINGERS, "pcas", diode.diff.width + GROUP_GAP),
         pattern=P_PATTERN,
-        spare=diode.diff.width + GROUP_GAP,
         ring_width=RING_WIDTH,
         name="vtc_ramp_p_mirror",
     )

@@ -60,9 +60,7 @@ from fogmatch.route import label
 # Draw a cross-quad pair, A B over B A, and a mirror without cascodes
 pair_cell, pair_record = pair("nfet", w=2.0, l=1.0, units=2, pattern="cross")
 units = {"bias": [2.5], "tail": [2.5, 2.5]}
-mirror_cell, mirror_record = mirror(
-    "nfet", units, 1.0, None, None, None, "bias", {"bias": "bias", "tail": "tail"}, None, name="tail_mirror"
-)
+mirror_cell, mirror_record = mirror("nfet", units, l=1.0, reference="bias", name="tail_mirror")
 
 # Place each in its own ring, the rings 2 um apart
 top = gdstk.Cell("input_stage")
@@ -82,6 +80,20 @@ library = gdstk.Library()
 library.add(top, *top.dependencies(True))
 library.write_gds("input_stage.gds")
 ```
+
+The mirror takes the kind and the units by position and every other parameter by keyword:
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| `l` | | gate length of the matched rows, in um |
+| `reference` | | the group whose drain is tied to the mirror gates |
+| `outputs` | each group's own name | the net of each group's pin |
+| `cascode` | `None`, no cascode row | a `fogmatch.mirror.Cascode` record of the cascode row |
+| `pattern` | the largest group on every other cell | the order of the cells of the first matched row |
+| `ring_width` | 0.6 | the width of the ring that you draw around each box |
+| `name` | `mirror` | the cell name |
+
+`Cascode(w=5.0, l=3.0, fingers={"bias": 2, "tail": 4}, gate="ncas")` gives the bias group two cascode fingers of 5 um x 3 um and the tail group four, joins their gates on ncas, and puts the bias cascodes first, over the gate strap. Its `spare` (0 um unless given) leaves that much room on the right of the cascode row, inside the same ring, for devices of your own, and the record's `spare` box gives the place.
 
 Each record gives its boxes in the coordinates of its own cell. Move them by the offset at which you place the cell, as the mirror's tail pin is moved above.
 
