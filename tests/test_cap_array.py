@@ -7,8 +7,9 @@ import time
 import gdstk
 import pytest
 
-from fogmatch import check
 from fogmatch.cap_array import DUMMY, cap_array, common_centroid, lead_offsets
+from fogmatch.check.centroid import centroid
+from fogmatch.check.dummy_ring import dummy_ring
 from fogmatch.errors import ParameterError
 from fogmatch.mim import mim
 from vtc import array_sizes, hold
@@ -287,10 +288,10 @@ def test_drawn_common_centroid_array_passes_the_checks(tmp_path, counts, rows):
     library.write_gds(gds)
 
     group = [f"T{key}:{count}" for key, count in counts.items()]
-    report = check.centroid(gds, "cc_array", group)
+    report = centroid(gds, "cc_array", group)
     print(*report.lines(), sep="\n")
     assert report.passed and report.distance < 0.001
-    report = check.dummy_ring(gds, "cc_array")
+    report = dummy_ring(gds, "cc_array")
     print(*report.lines()[-1:], sep="\n")
     assert report.passed
 

@@ -8,7 +8,9 @@ import gdstk
 import pytest
 
 from cases import array_cases, gate_cases
-from fogmatch import check
+from fogmatch.check.__main__ import main
+from fogmatch.check.centroid import centroid
+from fogmatch.check.common import CENTROID_LIMIT
 from fogmatch.mirror import Cascode, mirror
 from fogmatch.mos import mos
 from fogmatch.ring import guard_ring
@@ -29,7 +31,7 @@ RING_WIDTH = 0.6
 def judge(name, tmp_path):
     case = gate_cases.CASES[name]
     path = gate_cases.write(name, tmp_path)
-    report = check.centroid(path, name, case.specs)
+    report = centroid(path, name, case.specs)
     lines = report.lines()
     print(*lines, sep="\n")
     return report, lines
@@ -38,7 +40,7 @@ def judge(name, tmp_path):
 def run_main(capsys, *arguments):
     # Drop what earlier calls printed, so that only this run's output is judged
     capsys.readouterr()
-    code = check.main([str(argument) for argument in arguments])
+    code = main([str(argument) for argument in arguments])
     output = capsys.readouterr()
     print(output.err + output.out)
     return code, output
@@ -134,7 +136,7 @@ def test_gate_area_weights(tmp_path):
     centers = {net.title: net.x for net in report.nets}
     print(f"gate=A at x {centers['gate=A']:.4f}, expected {expected:.4f}")
     assert centers["gate=A"] == pytest.approx(expected, abs=1e-6)
-    assert report.distance > check.CENTROID_LIMIT
+    assert report.distance > CENTROID_LIMIT
 
 
 @pytest.mark.parametrize(
@@ -186,7 +188,7 @@ def test_command_line(tmp_path):
 def test_garbled_spec(spec, tmp_path, capsys):
     path = gate_cases.write("abba_gates", tmp_path)
     with pytest.raises(SystemExit) as stop:
-        check.main(["centroid", str(path), "abba_gates", "gate=B", spec])
+        main(["centroid", str(path), "abba_gates", "gate=B", spec])
     print(capsys.readouterr().err)
     assert stop.value.code == 2
 
@@ -249,7 +251,7 @@ def test_mirror_passes_with_its_gate(tmp_path, capsys):
 
 def test_mirror_cascodes_join_drain_groups(tmp_path):
     path = draw_mirror(tmp_path)
-    report = check.centroid(path, "gates_mirror_top", MIRROR_SPECS)
+    report = centroid(path, "gates_mirror_top", MIRROR_SPECS)
     print(*report.lines(), sep="\n")
 
     # Each cascode source is on its group's drain net, so its fingers count too
@@ -264,6 +266,6 @@ def test_mirror_cascodes_join_drain_groups(tmp_path):
 )
 def test_mirror_passes_with_drain_groups(tmp_path):
     path = draw_mirror(tmp_path)
-    report = check.centroid(path, "gates_mirror_top", MIRROR_SPECS)
+    report = centroid(path, "gates_mirror_top", MIRROR_SPECS)
     print(*report.lines(), sep="\n")
     assert report.passed

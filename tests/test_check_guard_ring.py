@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from cases import guard_ring_cases
-from fogmatch import check
+from fogmatch.check.guard_ring import guard_ring
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -23,7 +23,7 @@ def run_check(*arguments):
 def test_case(name, tmp_path):
     case = guard_ring_cases.CASES[name]
     path = guard_ring_cases.write(name, tmp_path)
-    report = check.guard_ring(path, name)
+    report = guard_ring(path, name)
     lines = report.lines()
     print(*lines, sep="\n")
 
@@ -35,7 +35,7 @@ def test_case(name, tmp_path):
 
 @pytest.mark.parametrize("name", ["ringed_then_bare", "bare_then_ringed"])
 def test_one_of_two_devices_bare(name, tmp_path):
-    lines = check.guard_ring(guard_ring_cases.write(name, tmp_path), name).lines()
+    lines = guard_ring(guard_ring_cases.write(name, tmp_path), name).lines()
     assert lines == [
         "guard ring: ok nfet at (1.000, 0.500)",
         "guard ring: FAIL nfet at (9.000, 0.500): not inside a closed p+ ring",

@@ -1,0 +1,47 @@
+"""Dummy ring check tests"""
+
+import pytest
+
+from cases import array_cases
+from fogmatch.check.dummy_ring import dummy_ring
+
+RING_CASES = [name for name, case in array_cases.CASES.items() if case.check == "dummy-ring"]
+
+
+def judge(name, tmp_path):
+    path = array_cases.write(name, tmp_path)
+    report = dummy_ring(path, name)
+    lines = report.lines()
+    print(*lines, sep="\n")
+    return report, lines
+
+
+@pytest.mark.parametrize("name", RING_CASES)
+def test_case(name, tmp_path):
+    case = array_cases.CASES[name]
+    report, lines = judge(name, tmp_path)
+
+    failures = [line for line in lines if ": FAIL" in line]
+    assert report.passed == case.passes
+    assert bool(failures) != case.passes
+    assert any(case.text in line for line in lines)
+
+
+def test_ringed_array_judges_every_signal_unit(tmp_path):
+    report, _ = judge("ringed_array", tmp_path)
+    assert [finding.kind for finding in report.findings] == [
+        "unit B over COM",
+        "unit A over COM",
+        "unit A over COM",
+        "unit B over COM",
+        "unit A over COM",
+        "unit B over COM",
+        "unit B over COM",
+        "unit A over COM",
+    ]
+
+
+@pytest.mark.parametrize("name", ["bare_left", "bare_right", "bare_top", "bare_bottom", "dummy_past_10_um"])
+def test_one_unit_bare(name, tmp_path):
+    report, _ = judge(name, tmp_path)
+    assert len(report.failed) == 1
