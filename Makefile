@@ -45,13 +45,15 @@ budget: .venv/.installed
 	$(PYTHON) -m vtc.budget
 
 # Time the sign-off here because it is most of a CI run, then hold the
-# budget's mismatch sigma against the run's 30 samples
+# budget's mismatch sigma against the run's 30 samples, with the extracted
+# wiring across C_H in its range and window lines
 test: .venv/.installed layouts
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory checks
 	@mkdir -p build; start=$$(date +%s); status=0; \
 	signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
+	signoff extract $(CONFIG) vtc_hold
 	$(PYTHON) -m vtc.budget --figures $(FIGURES)
 
 # Run each cell's shortest bench once at the crossings beyond the locked corners

@@ -13,9 +13,9 @@ the top of the repository:
    $ .venv/bin/python -m vtc.budget --figures build/signoff/vtc/spec/values.csv
 
 The first form prints the design lines. The second, which ``make test`` runs
-after ``signoff run``, adds the lines that need figures of a sign-off run. The
-command exits with 1 when a line misses its bound and with 2 when an input is
-missing or cannot be read.
+after ``signoff run`` and ``signoff extract signoff/vtc.toml vtc_hold``, adds
+the lines that need figures of a sign-off run. The command exits with 1 when a
+line misses its bound and with 2 when an input is missing or cannot be read.
 
 Inputs
 ------
@@ -37,6 +37,9 @@ MIM capacitance                sw_cap_mim_ca and sw_cap_mim_dw of parameters_cap
 Mirror ratios and gate areas   the devices of cells/vtc_ramp.spice, grouped by gate and drain
 Hold capacitor units           the side and count of the units on BP and BN in
                                cells/vtc_hold.spice (9.6 um, 11 a half), which must agree
+Wiring across C_H              the capacitors between BP and TP and between BN and TN in
+                               build/extracted/vtc_hold.spice (149.3 fF and 149.4 fF), when
+                               it exists, or the file that ``--extracted`` names
 Comparator sizes and current   the pair (gates on INP and INN), the load (gates on a) and the
                                bias mirror (gates on ICMP) of cells/vtc_comparator.spice; the
                                static current is 10 uA times the bias groups' W / L over the
@@ -68,7 +71,12 @@ Lines
 -----
 
 Each line is computed at every corner, and the table shows the corner with the
-least margin. The figures below were printed by
+least margin. Each half's C_H is its MIM units at the corner's capacitance plus
+the wiring across it. The time range takes the steeper half, I_R / C_H, and the
+longest conversion the shallower one, and the settling line the larger C_H.
+Without an extracted vtc_hold these three lines use the MIM units alone, and
+their last column says so. The other lines use the MIM units alone in any case,
+which errs on the safe side for kT/C and noise. The figures below were printed by
 ``.venv/bin/python -m vtc.budget --figures build/signoff/vtc/spec/values.csv``
 after ``make test``.
 
@@ -76,12 +84,12 @@ after ``make test``.
 Line                                        Corner    Value       Bound          Equation or row
 ==========================================  ========  ==========  =============  ==============================
 C_H against kT/C                            ss        2378 fF     62.2 fF min    thesis 4.3, 10 bits on 1 V pp
-Track-mode resistance                       ss        250 ohm     742 ohm max    thesis 4.8, 12 bits in 15.9 ns
+Track-mode resistance                       ss        250 ohm     698 ohm max    thesis 4.8, 12 bits in 15.9 ns
 CLK jitter at 4.84 MHz                      ss        10 ps       48.4 ps max    thesis 4.5, row sndr
 Ramp noise, p half                          ss        118.5 uV    281.9 uV max   thesis 4.16 and 4.17
 Ramp noise, n half                          ss        116.3 uV    281.9 uV max   thesis 4.16 and 4.17
-Time range C_H x 1 V / I_R                  ff        36.5 ns     30 ns min      row time_range
-Longest conversion                          ss        70.1 ns     77.1 ns max    window 100 ns + D - START
+Time range C_H x 1 V / I_R                  ff        39.5 ns     30 ns min      row time_range
+Longest conversion                          ss        73.6 ns     77.1 ns max    window 100 ns + D - START
 Track phase                                 ss        15.9 ns     15 ns min
 HD2 at the 8 Mohm row floor                           -70.1 dBc   -70 dBc max    A / (4 I_R R), A = 0.5 V
 HD2 at the least extracted chord            ss        -87.9 dBc   -70 dBc max    ramp_sink_rout, 62.2 Mohm
@@ -160,6 +168,9 @@ Limits of the budget
   42 ns ramp without filter capacitors, still below the 282 uV bound.
 - The kit's cap_mim_m3_1 model is a linear capacitor, so no line covers the
   voltage coefficient of C_H.
+- The wiring across C_H is Magic's single extraction, added unchanged at every
+  corner. Without the wiring the range reads 36.5 ns at ff and the longest
+  conversion 70.1 ns at ss.
 - The delay stage and the phases are targets until their cells are drawn, and
   the comparator's noise until the noise bench exists. The comparator's offset
   counts the pair and the load, and leaves out the gain stage and the bias

@@ -79,8 +79,9 @@ BN and TP          3.8       cross term between the halves
 =================  ========  =================================================
 
 The 149 fF across each C_H is 7 % of it, so the time range and the longest
-conversion grow by as much, which the budget leaves out (its lines use the MIM
-units alone). signoff/pending quotes both figures with it, worked by hand.
+conversion grow by as much. The budget reads it from
+build/extracted/vtc_hold.spice and adds it to each half in its range, window and
+settling lines (doc/budget.rst), and signoff/pending quotes the budget's figures.
 The slope bench's 2312.7 fF for the positive half at tt (below) is
 11 x 190.1 fF plus BP to TP, BP to VSS, BP to TN and twice BP to BN, within
 0.3 fF. Capacitance from B to a node at a fixed voltage moves the charge on B by the

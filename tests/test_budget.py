@@ -405,6 +405,132 @@ def test_hold_schematic_without_a_half_fails(tmp_path):
         budget.read_hold(tmp_path / "absent.spice")
 
 
+# Wiring across C_H from an extracted vtc_hold
+
+CASES = Path(__file__).resolve().parent / "cases"
+WIRED = {"p": CASES / "vtc_hold_extracted_p.spice", "n": CASES / "vtc_hold_extracted_n.spice"}
+
+
+def corner_named(spec, name):
+    return next(corner for corner in spec.corners if corner.name == name)
+
+
+@pytest.mark.parametrize("larger", ["p", "n"])
+def test_wiring_summed_by_half(larger):
+    wiring = budget.read_wiring(WIRED[larger])
+    print(f"{WIRED[larger].name}: {wiring}")
+    smaller = "n" if larger == "p" else "p"
+    assert wiring[larger] == pytest.approx(200e-15) and wiring[smaller] == pytest.approx(100e-15)
+
+
+@pytest.mark.parametrize("larger", ["p", "n"])
+def test_range_and_window_take_the_worst_half(inputs, larger):
+    # Both ramps carry 50 uA, so the range follows the half with less wiring and the conversion the one with more
+    spec, kit, mirrors = inputs
+    design = Design(wiring=budget.read_wiring(WIRED[larger]))
+    plan = Budget(spec, kit, mirrors, design)
+    lines = {line.quantity: line for line in plan.lines()}
+    fast, slow = corner_named(spec, "ff"), corner_named(spec, "ss")
+    time_range = (plan.hold(fast) + 100e-15) * 1.0 / 50e-6
+    conversion = 2.4 * (plan.hold(slow) + 200e-15) / (2 * 50e-6) + design.loading + design.comparator_delay
+    print(*lines["time range C_H x 1 V / I_R"].cells())
+    print(*lines["longest conversion in its window"].cells())
+    assert lines["time range C_H x 1 V / I_R"].value == pytest.approx(time_range, rel=1e-9)
+    assert lines["longest conversion in its window"].value == pytest.approx(conversion, rel=1e-9)
+    assert "MIM and extracted wiring" in lines["time range C_H x 1 V / I_R"].source
+
+
+def test_wiring_against_hand_calculation(inputs):
+    # 11 units of 9.6 um at ff hold 1825 fF, and 200 fF more on one half at 50 uA is 40.5 ns
+    spec, kit, mirrors = inputs
+    fast = corner_named(spec, "ff")
+    plan = Budget(spec, kit, mirrors, Design(wiring={"p": 200e-15, "n": 200e-15}))
+    print(f"C_H at ff {plan.hold(fast) * 1e15:.1f} fF, wired {plan.wired_hold(fast, 'p') * 1e15:.1f} fF")
+    assert plan.hold(fast) == pytest.approx(1825e-15, rel=2e-3)
+    assert lines_of(spec, kit, mirrors, plan.design)["time range C_H x 1 V / I_R"].value == pytest.approx(
+        40.5e-9, rel=2e-3)
+
+
+def test_wiring_lengthens_the_range_and_the_conversion(inputs):
+    spec, kit, mirrors = inputs
+    bare = lines_of(spec, kit, mirrors)
+    wired = lines_of(spec, kit, mirrors, Design(wiring={"p": 149e-15, "n": 149e-15}))
+    for quantity in ("time range C_H x 1 V / I_R", "longest conversion in its window"):
+        print(f"{quantity}: {bare[quantity].value * 1e9:.2f} ns bare, {wired[quantity].value * 1e9:.2f} ns wired")
+        assert wired[quantity].value > bare[quantity].value
+        assert "MIM units alone" in bare[quantity].source
+    assert wired["track-mode R, 12-bit settling"].bound < bare["track-mode R, 12-bit settling"].bound
+
+
+@pytest.mark.parametrize("past", [True, False])
+def test_wired_range_just_past_its_bound(inputs, past):
+    spec, kit, mirrors = inputs
+    design = Design(wiring=budget.read_wiring(WIRED["p"]))
+    quantity = "time range C_H x 1 V / I_R"
+    line = lines_of(spec, kit, mirrors, design)[quantity]
+    changed = lines_of(spec_with(spec, "time_range", "min", nudged(line, past)), kit, mirrors, design)[quantity]
+    print(*changed.cells())
+    assert changed.holds != past
+
+
+@pytest.mark.parametrize("past", [True, False])
+def test_wired_conversion_just_past_its_window(inputs, past):
+    # Moving START by the margin and a thousandth of the conversion puts the window just inside or past it
+    spec, kit, mirrors = inputs
+    design = Design(wiring=budget.read_wiring(WIRED["n"]))
+    quantity = "longest conversion in its window"
+    line = lines_of(spec, kit, mirrors, design)[quantity]
+    step = 1e-3 * line.value
+    moved = dataclasses.replace(design, start=design.start + line.margin + (step if past else -step))
+    changed = lines_of(spec, kit, mirrors, moved)[quantity]
+    print(*changed.cells())
+    assert changed.holds != past
+
+
+def edited_wiring(tmp_path, old, new):
+    path = tmp_path / "vtc_hold.spice"
+    text = WIRED["p"].read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Cw2 BP TP 1.5e-13", "Cw2 BP TP 1.5x-13", "is not a capacitor between two nets"),
+    ("Cw2 BP TP 1.5e-13", "Cw2 BP TP", "is not a capacitor between two nets"),
+    ("Cw2 BP TP 1.5e-13", "Cw2 BP TP 1.5e-13 m=2", "is not a capacitor between two nets"),
+    ("Cw2 BP TP 1.5e-13", "Cw2 BP TP 1.5e-3", "out of range"),
+    ("Cw1 BN TN 1.0e-13", "Cw1 BN VSS 1.0e-13", "no capacitance between BN and TN"),
+    ("Cw3 TP BP 50f", "Rw3 TP BP 50", "neither a device, a capacitor nor a subcircuit line"),
+    ("Cw3 TP BP 50f", "Cw3 TP BP 50f\n+ 2", "continues a line that is not a device line"),
+    (".subckt vtc_hold BP TP BN TN VSS", ".subckt vtc_hold BP TP BN VSS", "with ports BP, TP, BN and TN"),
+    (".subckt vtc_hold BP TP BN TN VSS", "* no subcircuit", "lies outside the vtc_hold subcircuit"),
+    (".ends vtc_hold", "", "holds no whole vtc_hold subcircuit"),
+])
+def test_garbled_extracted_hold_fails(tmp_path, old, new, message):
+    path = edited_wiring(tmp_path, old, new)
+    print(f"{old!r} made {new!r}")
+    with pytest.raises(BudgetError, match=message) as error:
+        budget.read_wiring(path)
+    print(error.value)
+    assert budget.main(["--extracted", str(path)]) == 2
+
+
+def test_command_reads_the_extracted_hold(capsys, tmp_path, monkeypatch):
+    assert budget.main(["--extracted", str(WIRED["p"])]) == 0
+    wired = capsys.readouterr().out
+
+    # Fall back to the MIM units without a default extraction, and fail on a named one that is missing
+    monkeypatch.setattr(budget, "EXTRACTED_HOLD", tmp_path / "absent.spice")
+    assert budget.main([]) == 0
+    bare = capsys.readouterr().out
+    print(wired, bare, sep="\n")
+    assert "wiring across C_H: BP to TP 200.0 fF, BN to TN 100.0 fF" in wired
+    assert "MIM and extracted wiring" in wired
+    assert "C_H from the MIM units alone" in bare and "MIM and extracted wiring" not in bare
+    assert budget.main(["--extracted", str(tmp_path / "absent.spice")]) == 2
+
+
 def test_comparator_from_the_schematic():
     comparator = budget.read_comparator()
     print(comparator)

@@ -17,6 +17,7 @@ CONFIG = ROOT / "signoff" / "vtc.toml"
 SCHEMATIC = ROOT / "cells" / "vtc_ramp.spice"
 HOLD = ROOT / "cells" / "vtc_hold.spice"
 COMPARATOR = ROOT / "cells" / "vtc_comparator.spice"
+EXTRACTED_HOLD = ROOT / "build" / "extracted" / "vtc_hold.spice"
 MODELS = Path("sky130A") / "libs.tech" / "combined" / "continuous"
 
 BOLTZMANN = 1.380649e-23
@@ -31,6 +32,13 @@ MODEL_NAMES = {
 }
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# Plates of each half's C_H in vtc_hold, B first
+HALVES = {"p": ("BP", "TP"), "n": ("BN", "TN")}
+
+# SPICE scale factors that an extracted capacitance may carry
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+CAPACITANCE = re.compile(rf"({NUMBER})([fpnum]?)f?", re.I)
 
 # Units of the specification's rows, in SI; percent and dB stay as they are
 UNITS = {"": 1.0, "%": 1.0, "dB": 1.0, "LSB": 1.0, "ns": 1e-9, "mV": 1e-3, "uA": 1e-6, "Mohm": 1e6, "MS/s": 1e6}
@@ -314,6 +322,61 @@ def read_hold(path=HOLD):
     return sizes.pop()[0], counts["BP"]
 
 
+def read_wiring(path=EXTRACTED_HOLD):
+    """Sum the wiring capacitance across each half's C_H, B to T, in an extracted vtc_hold.
+
+    The MIM units are device lines and are left to LVS. Any other element, a
+    capacitor line that does not read as two nets and a value, or a half with no
+    wiring at all means that the netlist is not the extraction it should be.
+    """
+    text = read_text(path)
+    wiring = {half: 0.0 for half in HALVES}
+    found = {half: 0 for half in HALVES}
+    opened = closed = False
+    last = ""
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        where = f"{path}:{number}"
+        if not words or words[0].startswith("*"):
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            missing = [net for plates in HALVES.values() for net in plates if net not in words[2:]]
+            if len(words) < 2 or words[1] != "vtc_hold" or missing:
+                raise BudgetError(f"{where} is not the vtc_hold subcircuit with ports BP, TP, BN and TN: {line.strip()}")
+            opened = True
+        elif first == ".ends":
+            closed = opened
+        elif first.startswith("+"):
+            if last != "x":
+                raise BudgetError(f"{where} continues a line that is not a device line: {line.strip()}")
+            continue
+        elif first.startswith("x"):
+            pass
+        elif first.startswith("c"):
+            match = CAPACITANCE.fullmatch(words[3]) if len(words) == 4 else None
+            if match is None:
+                raise BudgetError(f"{where} is not a capacitor between two nets: {line.strip()}")
+            if not opened or closed:
+                raise BudgetError(f"{where} lies outside the vtc_hold subcircuit: {line.strip()}")
+            value = float(match[1]) * SCALES[match[2].lower()]
+            if not 0 < value < 1e-9:
+                raise BudgetError(f"{where} holds a capacitance out of range: {line.strip()}")
+            for half, plates in HALVES.items():
+                if set(words[1:3]) == set(plates):
+                    wiring[half] += value
+                    found[half] += 1
+        else:
+            raise BudgetError(f"{where} is neither a device, a capacitor nor a subcircuit line: {line.strip()}")
+        last = first[0]
+    if not opened or not closed:
+        raise BudgetError(f"{path} holds no whole vtc_hold subcircuit")
+    for half, (bottom, top) in HALVES.items():
+        if not found[half]:
+            raise BudgetError(f"{path} holds no capacitance between {bottom} and {top}")
+    return wiring
+
+
 @dataclass
 class Comparator:
     pair_area: float
@@ -359,9 +422,10 @@ class Design:
     pedestal: float = 1.4
     ibias: float = 10e-6
 
-    # Hold capacitor of each half
+    # Hold capacitor of each half, and the extracted wiring across it by half
     unit_side: float = 9.6
     units: int = 11
+    wiring: dict = None
 
     # Timing from CLK rising, and the parts of a conversion
     sample: float = 50e-9
@@ -517,6 +581,19 @@ class Budget:
     def hold(self, corner):
         return self.design.units * self.kit.unit_capacitance(self.design.unit_side, corner.cap)
 
+    def wired_hold(self, corner, half):
+        """One half's C_H with the extracted wiring across it, when the budget has it."""
+        wiring = self.design.wiring or {}
+        return self.hold(corner) + wiring.get(half, 0.0)
+
+    def slope(self, corner, half):
+        current = self.source_current if half == "p" else self.sink_current
+        return current / self.wired_hold(corner, half)
+
+    @property
+    def hold_source(self):
+        return "MIM and extracted wiring" if self.design.wiring else "MIM units alone"
+
     def delay(self, corner):
         # The delay stage charges a MIM unit from IBIAS, so D follows C / I
         nominal = self.kit.unit_capacitance(self.design.unit_side, "nom")
@@ -623,8 +700,9 @@ class Budget:
         resistance = design.source_resistance + design.input_switch + design.reference_switch
         lines.append(worst([
             Line(f"track-mode R, {design.settling_bits}-bit settling", resistance,
-                 settling_resistance(design.sample - self.delay(corner), design.settling_bits, self.hold(corner)),
-                 "max", "ohm", 1, corner.name, "eq. 4.8")
+                 settling_resistance(design.sample - self.delay(corner), design.settling_bits,
+                                     max(self.wired_hold(corner, half) for half in HALVES)),
+                 "max", "ohm", 1, corner.name, f"eq. 4.8, {self.hold_source}")
             for corner in corners
         ]))
 
@@ -652,17 +730,20 @@ class Budget:
             ]))
 
         # Time range and the conversion window
+        # The steeper half bounds the range and the shallower one the conversion
         lines.append(worst([
-            Line("time range C_H x 1 V / I_R", self.hold(corner) * 1.0 / max(self.source_current, self.sink_current),
-                 spec.bound("time_range", "min"), "min", "ns", 1e-9, corner.name, "row time_range")
+            Line("time range C_H x 1 V / I_R", 1.0 / max(self.slope(corner, half) for half in HALVES),
+                 spec.bound("time_range", "min"), "min", "ns", 1e-9, corner.name,
+                 f"row time_range, {self.hold_source}")
             for corner in corners
         ]))
-        current = min(self.source_current, self.sink_current)
+        swing = design.half_swing + design.pedestal
         lines.append(worst([
             Line("longest conversion in its window",
-                 self.longest_ramp(corner, current) + design.loading + design.comparator_delay,
+                 swing / (2 * min(self.slope(corner, half) for half in HALVES)) + design.loading
+                 + design.comparator_delay,
                  self.period + self.delay(corner) - design.start, "max", "ns", 1e-9, corner.name,
-                 "window 100 ns + D - START")
+                 f"window 100 ns + D - START, {self.hold_source}")
             for corner in corners
         ]))
         lines.append(worst([
@@ -803,6 +884,9 @@ def main(arguments=None):
     parser.add_argument("--hold", default=HOLD, type=Path, help="vtc_hold schematic, for the units of C_H")
     parser.add_argument("--comparator", default=COMPARATOR, type=Path,
                         help="vtc_comparator schematic, for the pair and load areas and the bias currents")
+    parser.add_argument("--extracted", type=Path,
+                        help=f"extracted vtc_hold, for the wiring across C_H (default {shown(EXTRACTED_HOLD)}, "
+                             "when it exists)")
     parser.add_argument("--figures", type=Path, help="values.csv of a sign-off run, for the measured lines")
     options = parser.parse_args(arguments)
 
@@ -814,7 +898,17 @@ def main(arguments=None):
         mirrors = read_mirrors(options.schematic)
         side, units = read_hold(options.hold)
         comparator = read_comparator(options.comparator)
-        design = Design(unit_side=side, units=units, pair_area=comparator.pair_area,
+        extracted = options.extracted or (EXTRACTED_HOLD if EXTRACTED_HOLD.exists() else None)
+        wiring = None
+        if extracted:
+            print(f"reading {shown(extracted)}", flush=True)
+            wiring = read_wiring(extracted)
+            across = ", ".join(f"{HALVES[half][0]} to {HALVES[half][1]} {value * 1e15:.1f} fF"
+                               for half, value in wiring.items())
+            print(f"wiring across C_H: {across}", flush=True)
+        else:
+            print(f"no {shown(EXTRACTED_HOLD)}: C_H from the MIM units alone, without the wiring across it", flush=True)
+        design = Design(unit_side=side, units=units, wiring=wiring, pair_area=comparator.pair_area,
                         load_area=comparator.load_area, comparator_current=comparator.current)
         budget = Budget(spec, kit, mirrors, design)
         lines = budget.lines()

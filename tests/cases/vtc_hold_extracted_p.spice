@@ -1,0 +1,15 @@
+* vtc_hold extracted and cut down to four units, 200 fF across C_H of the p half and 100 fF across the n half
+.subckt vtc_hold BP TP BN TN VSS
+Cw0 BN BP 5.7e-15
+Cw1 BN TN 1.0e-13
+Cw2 BP TP 1.5e-13
+Cw3 TP BP 50f
+Cw4 BP VSS 5.7e-14
+Cw5 TN TP 8.1e-15
+X0 BP TP sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
+X1 BN TN sky130_fd_pr__cap_mim_m3_1
++ l=9.6
++ w=9.6
+X2 BP TP sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
+X3 BN TN sky130_fd_pr__cap_mim_m3_1 l=9.6 w=9.6
+.ends vtc_hold

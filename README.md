@@ -200,7 +200,7 @@ The centroid check fails when the nets of a matched group have unequal unit coun
 
 ## Sizing budget
 
-`make budget` prints the converter's sizing budget (vtc/budget.py): the kT/C, settling, jitter and ramp noise bounds of the Voltage-to-Time Converter thesis, the time range and conversion window at each corner's MIM capacitance, HD2 from the ramp's output resistance, the slope mismatch stage by stage, the comparator's offset and the current budget branch by branch. It reads the limits from signoff/vtc.limits.toml, the mismatch and MIM coefficients from the kit's model files, the mirror sizes from cells/vtc_ramp.spice, the hold units from cells/vtc_hold.spice and the pair, load and bias sizes from cells/vtc_comparator.spice, and prints each line with its value, bound and margin. With `--figures build/signoff/vtc/spec/values.csv` it also holds the mirror chains' sigma against the 30 mismatch samples of the bench benches/currents.sp, and the comparator's offset sigma against that of row comparator_offset. doc/budget.rst lists its inputs and figures.
+`make budget` prints the converter's sizing budget (vtc/budget.py): the kT/C, settling, jitter and ramp noise bounds of the Voltage-to-Time Converter thesis, the time range and conversion window at each corner's MIM capacitance and the wiring across it, HD2 from the ramp's output resistance, the slope mismatch stage by stage, the comparator's offset and the current budget branch by branch. It reads the limits from signoff/vtc.limits.toml, the mismatch and MIM coefficients from the kit's model files, the mirror sizes from cells/vtc_ramp.spice, the hold units from cells/vtc_hold.spice, the wiring across each C_H from build/extracted/vtc_hold.spice when `make netlists` has written it, and the pair, load and bias sizes from cells/vtc_comparator.spice, and prints each line with its value, bound and margin. Without the extracted netlist its range, window and settling lines use the MIM units alone and say so. With `--figures build/signoff/vtc/spec/values.csv` it also holds the mirror chains' sigma against the 30 mismatch samples of the bench benches/currents.sp, and the comparator's offset sigma against that of row comparator_offset. doc/budget.rst lists its inputs and figures.
 
 ## Repository
 
