@@ -81,13 +81,16 @@ cases (X1, X2) are kept with the reason.
        holds B_P and B_N at 1.1 V and 1.9 V on the extracted bias and ramp
        cells, measures both currents, and takes each half's C_H from the
        extracted hold array in the same mismatch sample.
-     - The currents bench, which is the current half of the slope bench, with
-       rows ramp_source_gain_mc and ramp_sink_gain_mc (OUTP/IBIAS and
-       OUTN/IBIAS within 4.9 to 5.1 in all 30 seeds at tt). Rows
-       slope_mismatch and slope_mismatch_sigma, a unit test of the slope post
-       script with unequal values in both orders, and one comparison of the
-       figure with a hand calculation come with vtc_hold and the slope bench
-       (unbuilt:vtc_hold, unbuilt:slope).
+     - Rows slope_mismatch_sigma and slope_mismatch of the slope bench
+       (benches/slope.sp and benches/slope.py), which runs the extracted
+       vtc_ramp and vtc_hold in the same mismatch sample, 30 seeds at tt
+       (doc/vtc_hold.rst). The currents bench, its current half, with rows
+       ramp_source_gain_mc and ramp_sink_gain_mc (OUTP/IBIAS and OUTN/IBIAS
+       within 4.9 to 5.1 in all 30 seeds at tt). tests/test_slope_bench.py,
+       which holds the post script to unequal currents and capacitances in
+       both orders and to a hand calculation. The bench's 2312.7 fF on B_P at
+       tt agrees within 0.3 fF with the extracted MIM units and wiring
+       (doc/vtc_hold.rst).
    * - R2
      - At tt and VD = +1 V, the clean design reads a mean of -2.5 % and a
        three sigma of 1.2 %, so row slope_mismatch fails at -3.7 %. A planted
@@ -101,9 +104,11 @@ cases (X1, X2) are kept with the reason.
      - Row ramp_current_mismatch (ramp bench, source against sink within 1 %
        at every corner). The budget's slope mismatch line, which adds three
        sigma to a systematic allocation of 1 % (vtc/budget.py,
-       tests/test_budget.py). The ``[[fault]]`` entry for the mis-sized
-       mirror, which must fail row slope_mismatch on every run, comes with
-       the slope bench (unbuilt:mirror_fault).
+       tests/test_budget.py). The fault widened_source_unit
+       (tests/faults/widen_ramp_source_unit.patch), which widens one of the
+       five 9 um output units of the source mirror to 11.25 um in the
+       generator and the schematic and must fail row slope_mismatch in every
+       ``signoff run``.
    * - R3
      - At ff, -40 C and low capacitance the MIM unit loses 12.7 % (area and
        edge together). Ten units of 190 fF at 50 uA then give a range of
@@ -116,13 +121,18 @@ cases (X1, X2) are kept with the reason.
        reference current derived from a MIM unit, the references and CLK
        would hold C / I to the clock period at every corner. It is left for
        a later release.
-     - The budget's lines for the range C_H / I_R at each corner's MIM
-       capacitance and for the longest conversion against the window
-       100 ns + D - START at ss with high capacitance (vtc/budget.py,
-       tests/test_budget.py). Row time_range of the linearity bench at every
-       corner comes with the whole converter (unbuilt:linearity). The
-       crossing of ss with low capacitance is run by ``make characterise``
-       (unbuilt:characterise).
+     - The budget's lines for the range C_H / I_R and for the longest
+       conversion against the window 100 ns + D - START at every corner, with
+       each half's C_H taken as its MIM units at the corner's capacitance
+       plus the wiring across it in the extracted vtc_hold. They give 39.5 ns
+       at ff with low capacitance and 73.6 ns in a 77.1 ns window at ss
+       (vtc/budget.py, tests/test_budget.py, doc/budget.rst). Row time_range
+       of the linearity bench at every corner comes with the whole converter
+       (unbuilt:linearity), and stays open until then
+       (vtc:spec:time_range). The crossing of ss with low capacitance,
+       ss_low_rc (ss, 3.0 V, 85 C, low R and C), is run by
+       ``make crossings`` on the ramp, slope, offset and delay benches, and
+       every row of theirs is met there (doc/crossings.rst).
    * - R4
      - At tt and VD = +1 V, the steering switch adds 41 fF across the swing
        of B_N and the comparator pair 236 fF across B_P. The plan's budget
@@ -221,8 +231,8 @@ cases (X1, X2) are kept with the reason.
        (R1), unequal loads on B_P and B_N neither change the figure nor
        distort the output (R4). A complementary pair stays open to the
        comparator's design.
-     - The slope bench (unbuilt:slope) and the charge-balance run of R4
-       (unbuilt:charge_balance).
+     - Rows slope_mismatch_sigma and slope_mismatch of the slope bench, and
+       the charge-balance run of R4 (unbuilt:charge_balance).
 
 These were noted without a change to the plan:
 
