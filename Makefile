@@ -46,7 +46,7 @@ budget: .venv/.installed
 
 # Time the sign-off here because it is most of a CI run, then hold the
 # budget's mismatch sigma against the run's 30 samples, with the extracted
-# wiring across C_H in its range and window lines
+# wiring across C_H in its range, window and settling lines
 test: .venv/.installed layouts
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory checks

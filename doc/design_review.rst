@@ -131,8 +131,10 @@ cases (X1, X2) are kept with the reason.
        (unbuilt:linearity), and stays open until then
        (vtc:spec:time_range). The crossing of ss with low capacitance,
        ss_low_rc (ss, 3.0 V, 85 C, low R and C), is run by
-       ``make crossings`` on the ramp, slope, offset and delay benches, and
-       every row of theirs is met there (doc/crossings.rst).
+       ``make crossings`` on the ramp, slope, offset and delay benches
+       without mismatch. The ramp bench meets its 13 rows there, and the
+       delay bench's delay, spread and current are inside their rows
+       (doc/crossings.rst).
    * - R4
      - At tt and VD = +1 V, the steering switch adds 41 fF across the swing
        of B_N and the comparator pair 236 fF across B_P. The plan's budget
