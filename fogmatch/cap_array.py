@@ -1,6 +1,5 @@
 """Common-centroid MIM capacitor array"""
 
-import math
 from dataclasses import dataclass, field
 
 import gdstk
@@ -9,7 +8,7 @@ from fogmatch.errors import ParameterError
 from fogmatch.mim import check_size, mim
 from fogmatch.route import horizontal, label, pad_side, vertical, via_stack
 from fogmatch.shapes import Box
-from fogmatch.tech import RULES, on_grid, snap
+from fogmatch.tech import RULES, is_length, on_grid, snap
 
 DUMMY = "D"
 
@@ -316,7 +315,7 @@ def cap_array(
     """
     check_size(w, l)
     least_gap = RULES["capm.11"] + RULES["capm.3"]
-    if not isinstance(column_gap, (int, float)) or isinstance(column_gap, bool) or not math.isfinite(column_gap):
+    if not is_length(column_gap):
         raise ParameterError(f"column_gap = {column_gap!r} is not a length in um")
     if column_gap < least_gap - 1e-9:
         raise ParameterError(

@@ -8,7 +8,7 @@ import gdstk
 from fogmatch.errors import ParameterError
 from fogmatch.mos import tag
 from fogmatch.shapes import Box, rect
-from fogmatch.tech import RULES, on_grid, snap
+from fogmatch.tech import RULES, is_length, on_grid, snap
 
 # Sides the kit documents for one cap_mim_m3_1
 SIDE_MIN = 2.0
@@ -39,7 +39,7 @@ class Mim:
 def check_size(w, l):
     """Refuse sides the kit does not allow for one unit."""
     for name, value in (("w", w), ("l", l)):
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        if not is_length(value):
             raise ParameterError(f"{name} = {value!r} is not a length in um")
         if value < SIDE_MIN - 1e-9 or value > SIDE_MAX + 1e-9:
             raise ParameterError(

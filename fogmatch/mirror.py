@@ -7,9 +7,9 @@ import gdstk
 from fogmatch.errors import ParameterError
 from fogmatch.mos import STRAP_GAP, STRAP_HEIGHT, mos
 from fogmatch.ring import DEVICE_GAP
-from fogmatch.route import VIA1_INSET, VIA2_INSET, WIDTHS, horizontal, label, pad_side, vertical, via_stack
+from fogmatch.route import VIA1_INSET, VIA2_INSET, WIDTHS, horizontal, label, pad_side, vertical, via_band, via_stack
 from fogmatch.shapes import Box, Placement, placed, rect, tap_reach
-from fogmatch.tech import GRID, LATCH_UP, RING_WIDTH, RULES, snap, snap_down, snap_up
+from fogmatch.tech import GRID, LATCH_UP, RING_WIDTH, RULES, is_length, on_grid, snap, snap_down, snap_up
 
 # Gap between the diffusions of two cascode groups
 GROUP_GAP = 1.0
@@ -122,11 +122,6 @@ def default_pattern(units):
     for slot, name in zip([slot for slot in odd if slots[slot] is None], others):
         slots[slot] = name
     return slots
-
-
-def via_band(strip):
-    """Lowest and highest centre of a via1 that a met1 strip holds as drawn."""
-    return snap(strip.y0 + VIA1_INSET), snap(strip.y1 - VIA1_INSET)
 
 
 def inside(value, band):
@@ -262,6 +257,8 @@ def check_parameters(kind, units, reference, outputs, cascode, pattern):
         raise ParameterError("units and outputs must name the same groups, reference among them")
     if cascode is not None and set(cascode.fingers) != set(units):
         raise ParameterError("cascode fingers must name the same groups as units")
+    if cascode is not None and not (is_length(cascode.spare) and cascode.spare >= 0 and on_grid(cascode.spare)):
+        raise ParameterError(f"cascode spare = {cascode.spare!r} must be a length of 0 um or more on the 5 nm grid")
     pattern = list(pattern) if pattern else default_pattern(units)
     for group, widths in units.items():
         if pattern.count(group) != len(widths):

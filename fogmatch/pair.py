@@ -18,14 +18,15 @@ from fogmatch.mos import (
     Gate,
     Region,
     column,
+    row_length,
     implants,
     spread,
     tag,
 )
 from fogmatch.ring import DEVICE_GAP
-from fogmatch.route import VIA1_INSET, horizontal, vertical, via_stack
+from fogmatch.route import horizontal, vertical, via_band, via_stack
 from fogmatch.shapes import Box, Placement, largest, placed, rect, tap_reach
-from fogmatch.tech import DEVICES, GRID, LATCH_UP, RULES, on_grid, snap, snap_down
+from fogmatch.tech import DEVICES, GRID, LATCH_UP, RULES, is_length, on_grid, snap, snap_down
 
 PATTERNS = ("abba", "cross")
 
@@ -88,16 +89,11 @@ def is_whole(value):
     return isinstance(value, int) and not isinstance(value, bool)
 
 
-def is_length(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def track_levels(w):
     """Heights of the three tracks over a row of a finger width, spread over the met1 of its regions."""
     strip, _ = column(gdstk.Cell("probe"), 0.0, w, 0.0)
-    low = math.ceil((strip.y0 + VIA1_INSET) / GRID - 1e-6) * GRID
-    high = math.floor((strip.y1 - VIA1_INSET) / GRID + 1e-6) * GRID
-    return [snap(low), snap((low + high) / 2), snap(high)]
+    low, high = via_band(strip)
+    return [low, snap((low + high) / 2), high]
 
 
 def tracks_fit(w):
@@ -117,7 +113,7 @@ def least_width(kind):
 def reach(w, l, units, pattern, fingers, ring_width):
     """Greatest distance from the pair's diffusion to the taps of its ring, from the row geometry that pair draws."""
     count = len(row_orders(units, pattern)[0]) * fingers + 2
-    length = count * l + (count + 1) * REGION
+    length = row_length((w,) * count, l)
     far = w + STRAP_GAP + STRAP_HEIGHT + BAND_GAP
     diffs = [Box(0, 0, length, w)]
     top = far + STRAP_HEIGHT
@@ -306,7 +302,7 @@ def pair(kind, w, l, units, pattern="abba", fingers=2, ring_width=0.6, name="pai
 
     # Place the pins about the middle of the row
     count = len(orders[0]) * fingers + 2
-    length = count * l + (count + 1) * REGION
+    length = row_length((w,) * count, l)
     middle = snap(length / 2)
     pin_x = {net: snap(middle + (index - 2) * PIN_PITCH) for index, net in enumerate(PIN_ORDER)}
     reach = (min(pin_x.values()) - PIN_REACH, max(pin_x.values()) + PIN_REACH)

@@ -6,7 +6,7 @@ import gdstk
 
 from fogmatch.errors import ParameterError
 from fogmatch.shapes import Box, rect
-from fogmatch.tech import GRID, LABELS, RULES, snap
+from fogmatch.tech import GRID, LABELS, RULES, snap, snap_down, snap_up
 
 METALS = ["li", "met1", "met2", "met3", "met4"]
 
@@ -50,6 +50,11 @@ def vertical(cell, layer, x, y0, y1, width=None):
 # along it), and a via2 centre this far inside the end of a met2 track (via2.5)
 VIA1_INSET = RULES["via.1a"] / 2 + RULES["via.5a"]
 VIA2_INSET = RULES["via2.1a"] / 2 + RULES["via2.5"]
+
+
+def via_band(strip):
+    """Lowest and highest centre on the grid of a via1 that a met1 strip holds as drawn."""
+    return snap_up(strip.y0 + VIA1_INSET), snap_down(strip.y1 - VIA1_INSET)
 
 # Least area of an isolated pad on each metal
 AREAS = {"met1": RULES["m1.6"], "met2": RULES["m2.6"], "met3": RULES["m3.6"], "met4": RULES["m4.4a"]}

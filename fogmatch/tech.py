@@ -177,6 +177,11 @@ def snap_up(value):
     return round(math.ceil(value / GRID - 1e-6) * GRID, 6)
 
 
+def is_length(value):
+    """Tell whether a value is a finite number, as a length in um must be."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def on_grid(value):
     """Tell whether a length in um lies on the drawing grid."""
     return abs(value / GRID - round(value / GRID)) < 1e-6

@@ -7,38 +7,17 @@ from pathlib import Path
 import pytest
 
 from cases import array_cases
+from check_runner import assert_case, judge_array as judge, run_main
 from fogmatch.check.__main__ import main
-from fogmatch.check.centroid import centroid
 
 ROOT = Path(__file__).resolve().parent.parent
 CENTROID_CASES = [name for name, case in array_cases.CASES.items() if case.check == "centroid"]
 
 
-def judge(name, tmp_path):
-    case = array_cases.CASES[name]
-    path = array_cases.write(name, tmp_path)
-    report = centroid(path, name, case.nets)
-    lines = report.lines()
-    print(*lines, sep="\n")
-    return report, lines
-
-
-def run_main(capsys, *arguments):
-    code = main([str(argument) for argument in arguments])
-    output = capsys.readouterr()
-    print(output.err + output.out)
-    return code, output
-
-
 @pytest.mark.parametrize("name", CENTROID_CASES)
 def test_case(name, tmp_path):
-    case = array_cases.CASES[name]
     report, lines = judge(name, tmp_path)
-
-    failures = [line for line in lines if ": FAIL" in line]
-    assert report.passed == case.passes
-    assert bool(failures) != case.passes
-    assert any(case.text in line for line in lines)
+    assert_case(report, lines, array_cases.CASES[name], "centroid")
 
 
 def test_common_centroid_lines(tmp_path):

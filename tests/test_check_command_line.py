@@ -1,16 +1,7 @@
 """Command line tests of the MIM array checks"""
 
-from pathlib import Path
-
 from cases import array_cases
-from fogmatch.check.__main__ import main
-
-
-def run_main(capsys, *arguments):
-    code = main([str(argument) for argument in arguments])
-    output = capsys.readouterr()
-    print(output.err + output.out)
-    return code, output
+from check_runner import run_main, unreadable_layouts
 
 
 def test_exit_codes(tmp_path, capsys):
@@ -30,17 +21,7 @@ def test_exit_codes(tmp_path, capsys):
 
 def test_unreadable_input(tmp_path, capsys):
     good = array_cases.write("common_centroid", tmp_path)
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"this is not a stream file\n" * 8)
-    truncated = tmp_path / "truncated.gds"
-    truncated.write_bytes(Path(good).read_bytes()[:300])
-
-    for path, top, message in [
-        (tmp_path / "missing.gds", "common_centroid", "no such file"),
-        (garbled, "common_centroid", "not a GDS file"),
-        (truncated, "common_centroid", "cannot read"),
-        (good, "missing_top", "no cell missing_top"),
-    ]:
+    for path, top, message in unreadable_layouts(good, "common_centroid", tmp_path):
         for name, nets in [("centroid", ["A", "B"]), ("dummy-ring", [])]:
             code, output = run_main(capsys, name, path, top, *nets)
             assert code == 2

@@ -3,28 +3,15 @@
 import pytest
 
 from cases import array_cases
-from fogmatch.check.dummy_ring import dummy_ring
+from check_runner import assert_case, judge_array as judge
 
 RING_CASES = [name for name, case in array_cases.CASES.items() if case.check == "dummy-ring"]
 
 
-def judge(name, tmp_path):
-    path = array_cases.write(name, tmp_path)
-    report = dummy_ring(path, name)
-    lines = report.lines()
-    print(*lines, sep="\n")
-    return report, lines
-
-
 @pytest.mark.parametrize("name", RING_CASES)
 def test_case(name, tmp_path):
-    case = array_cases.CASES[name]
     report, lines = judge(name, tmp_path)
-
-    failures = [line for line in lines if ": FAIL" in line]
-    assert report.passed == case.passes
-    assert bool(failures) != case.passes
-    assert any(case.text in line for line in lines)
+    assert_case(report, lines, array_cases.CASES[name], "dummy ring")
 
 
 def test_ringed_array_judges_every_signal_unit(tmp_path):

@@ -8,6 +8,7 @@ import gdstk
 import pytest
 
 from cases import array_cases, gate_cases
+from check_runner import assert_case, run_main, unreadable_layouts
 from fogmatch.check.__main__ import main
 from fogmatch.check.centroid import centroid
 from fogmatch.check.common import CENTROID_LIMIT
@@ -35,15 +36,6 @@ def judge(name, tmp_path):
     lines = report.lines()
     print(*lines, sep="\n")
     return report, lines
-
-
-def run_main(capsys, *arguments):
-    # Drop what earlier calls printed, so that only this run's output is judged
-    capsys.readouterr()
-    code = main([str(argument) for argument in arguments])
-    output = capsys.readouterr()
-    print(output.err + output.out)
-    return code, output
 
 
 def draw_mirror(folder):
@@ -87,13 +79,8 @@ def draw_mirror(folder):
 
 @pytest.mark.parametrize("name", list(gate_cases.CASES))
 def test_case(name, tmp_path):
-    case = gate_cases.CASES[name]
     report, lines = judge(name, tmp_path)
-
-    failures = [line for line in lines if line.startswith("centroid: FAIL")]
-    assert report.passed == case.passes
-    assert bool(failures) != case.passes
-    assert any(case.text in line for line in lines)
+    assert_case(report, lines, gate_cases.CASES[name], "centroid")
 
 
 def test_abba_lines(tmp_path):
@@ -214,17 +201,7 @@ def test_bad_groups(specs, message, tmp_path, capsys):
 
 def test_unreadable_input(tmp_path, capsys):
     good = gate_cases.write("abba_gates", tmp_path)
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"this is not a stream file\n" * 8)
-    truncated = tmp_path / "truncated.gds"
-    truncated.write_bytes(Path(good).read_bytes()[:300])
-
-    for path, top, message in [
-        (tmp_path / "missing.gds", "abba_gates", "no such file"),
-        (garbled, "abba_gates", "not a GDS file"),
-        (truncated, "abba_gates", "cannot read"),
-        (good, "missing_top", "no cell missing_top"),
-    ]:
+    for path, top, message in unreadable_layouts(good, "abba_gates", tmp_path):
         code, output = run_main(capsys, "centroid", path, top, "gate=A", "gate=B")
         assert code == 2
         assert f"centroid: ERROR {message}" in output.err

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from cases import guard_ring_cases
+from check_runner import assert_case, unreadable_layouts
 from fogmatch.check.guard_ring import guard_ring
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,10 +28,7 @@ def test_case(name, tmp_path):
     lines = report.lines()
     print(*lines, sep="\n")
 
-    failures = [line for line in lines if "guard ring: FAIL" in line]
-    assert report.passed == case.passes
-    assert bool(failures) != case.passes
-    assert any(case.text in line for line in lines)
+    assert_case(report, lines, case, "guard ring")
 
 
 @pytest.mark.parametrize("name", ["ringed_then_bare", "bare_then_ringed"])
@@ -55,17 +53,7 @@ def test_exit_code(name, code, tmp_path):
 
 def test_unreadable_input(tmp_path):
     good = guard_ring_cases.write("nfet_in_pplus_ring", tmp_path)
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"this is not a stream file\n" * 8)
-    truncated = tmp_path / "truncated.gds"
-    truncated.write_bytes(Path(good).read_bytes()[:300])
-
-    for path, top, message in [
-        (tmp_path / "missing.gds", "nfet_in_pplus_ring", "no such file"),
-        (garbled, "nfet_in_pplus_ring", "not a GDS file"),
-        (truncated, "nfet_in_pplus_ring", "cannot read"),
-        (good, "missing_top", "no cell missing_top"),
-    ]:
+    for path, top, message in unreadable_layouts(good, "nfet_in_pplus_ring", tmp_path):
         result = run_check(path, top)
         assert result.returncode == 2
         assert f"guard ring: ERROR {message}" in result.stderr

@@ -241,3 +241,14 @@ def test_groups_that_disagree_refused(reference, outputs):
     print(f"reference {reference}, outputs {outputs}")
     with pytest.raises(ParameterError, match="units and outputs must name the same groups, reference among them"):
         mirror("nfet", {"r": [2.0], "o": [2.0]}, l=1.0, reference=reference, outputs=outputs)
+
+
+@pytest.mark.parametrize("spare, refused", [(0.0, False), (-0.005, True), (1.0025, True), (float("nan"), True)])
+def test_cascode_spare_must_be_a_length_on_the_grid(spare, refused):
+    cascode = Cascode(w=2.0, l=1.0, fingers={"r": 1, "o": 1}, gate="cas", spare=spare)
+    print(f"cascode spare {spare}")
+    if not refused:
+        mirror("nfet", {"r": [2.0], "o": [2.0]}, l=1.0, reference="r", cascode=cascode)
+        return
+    with pytest.raises(ParameterError, match=r"cascode spare = .* must be a length of 0 um or more on the 5 nm grid"):
+        mirror("nfet", {"r": [2.0], "o": [2.0]}, l=1.0, reference="r", cascode=cascode)

@@ -192,6 +192,16 @@ def connect_via3(extractor, layers):
         extractor.connect(via, layers["met4"])
 
 
+def net_names(extractor):
+    """Every label name on a net of an extracted layout; a net with several labels joins them with commas."""
+    names = set()
+    for circuit in extractor.netlist().each_circuit():
+        for net in circuit.each_net():
+            if net.name:
+                names |= set(net.name.split(","))
+    return names
+
+
 def mim_array(path, top_name, title, report):
     report(f"{title}: reading {path}")
     layout, top = load_top(path, top_name)
@@ -220,12 +230,7 @@ def mim_array(path, top_name, title, report):
         extractor.connect(layers[name], texts)
     extractor.extract_netlist()
 
-    # Collect the labels of every net
-    names = set()
-    for circuit in extractor.netlist().each_circuit():
-        for net in circuit.each_net():
-            if net.name:
-                names |= set(net.name.split(","))
+    names = net_names(extractor)
 
     # Probe both plates of each unit
     units = []

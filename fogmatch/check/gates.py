@@ -15,6 +15,7 @@ from fogmatch.check.common import (
     inner_point,
     judge_spread,
     load_top,
+    net_names,
     plate,
     position,
 )
@@ -129,11 +130,7 @@ def thick_oxide_fingers(path, top_name, report):
 
     report("centroid: extracting nets")
     extractor, layers = device_nets(layout, top)
-    names = set()
-    for circuit in extractor.netlist().each_circuit():
-        for net in circuit.each_net():
-            if net.name:
-                names |= set(net.name.split(","))
+    names = net_names(extractor)
 
     # Probe the gate and both diffusion terminals of every finger
     fingers = []
