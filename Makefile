@@ -39,6 +39,7 @@ checks: layouts
 	$(PYTHON) -m fogmatch.check centroid build/gds/vtc_comparator.gds vtc_comparator --gate a drain=a:4 drain=o1:4
 	$(PYTHON) -m fogmatch.check centroid build/gds/vtc_comparator.gds vtc_comparator --gate ICMP \
 		drain=ICMP:4 drain=tail:40 drain=o2:12
+	$(PYTHON) -m fogmatch.check guard-ring build/gds/vtc_switch.gds vtc_switch
 
 # Print the sizing budget from the specification, the kit and the schematics
 budget: .venv/.installed
@@ -58,7 +59,7 @@ test: .venv/.installed layouts
 
 # Run each cell's shortest bench once at the crossings beyond the locked corners
 CROSSINGS := ff_hot_low ss_low_rc ff_high_rc
-CROSSING_BENCHES := ramp slope offset delay
+CROSSING_BENCHES := ramp slope offset delay switch_ron track
 
 # Run them all before failing, so that one missed row hides no other
 crossings: netlists

@@ -51,7 +51,8 @@ Target                         Value            Reason
 =============================  ===============  ===========================================================
 Resolution                     10 bits          the inl row's step; settling is held to 12 bits (thesis,
                                                 section 5.1.2)
-Track-mode path                250 ohm          50 ohm source, 100 ohm input switch, 100 ohm B switch
+Track-mode path                650 ohm          50 ohm source and the bounds of rows switch_input_ron
+                                                (250 ohm) and switch_reference_ron (350 ohm)
 Sampling instant, START        50 ns, 57 ns     from CLK rising
 D at tt                        30 ns            scaled with the MIM unit's capacitance at each corner,
                                                 because the delay stage charges a MIM unit from IBIAS
@@ -84,7 +85,7 @@ after ``make test``.
 Line                                        Corner    Value       Bound          Equation or row
 ==========================================  ========  ==========  =============  ==============================
 C_H against kT/C                            ss        2378 fF     62.2 fF min    thesis 4.3, 10 bits on 1 V pp
-Track-mode resistance                       ss        250 ohm     698 ohm max    thesis 4.8, 12 bits in 15.9 ns
+Track-mode resistance                       ss        650 ohm     698 ohm max    thesis 4.8, 12 bits in 15.9 ns
 CLK jitter at 4.84 MHz                      ss        10 ps       48.4 ps max    thesis 4.5, row sndr
 Ramp noise, p half                          ss        118.5 uV    281.9 uV max   thesis 4.16 and 4.17
 Ramp noise, n half                          ss        116.3 uV    281.9 uV max   thesis 4.16 and 4.17
@@ -93,6 +94,7 @@ Longest conversion                          ss        73.6 ns     77.1 ns max   
 Track phase                                 ss        15.9 ns     15 ns min
 HD2 at the 8 Mohm row floor                           -70.1 dBc   -70 dBc max    A / (4 I_R R), A = 0.5 V
 HD2 at the least extracted chord            ss        -87.9 dBc   -70 dBc max    ramp_sink_rout, 62.2 Mohm
+Track-mode R, measured switches             ss        604.3 ohm   698 ohm max    rows switch_input_ron + switch_reference_ron
 SFDR of the distortion lines                          67.0 dB     60 dB min      row sfdr
 Slope mismatch sigma                                  0.324 %     1 % max        row slope_mismatch_sigma
 1 % systematic plus three sigma                       1.97 %      3 % max        row slope_mismatch

@@ -40,9 +40,21 @@ method_gap_mv                      0.014 mV    0.026 mV    0.001 mV    0.3 mV
 comparator_delay                   7.05 ns     7.69 ns     5.74 ns     10.5 ns
 comparator_delay_spread            5.8 ps      6.1 ps      20.6 ps     20 ps
 comparator_current                 115.4 uA    112.8 uA    110.7 uA    150 uA
+track_sfdr_db                      85.3 dB     83.7 dB     90.5 dB     70 dB min
+switch_stress_v                    3.49 V      3.50 V      4.21 V      5.5 V
+switch_input_ron                   199.5 ohm   224.3 ohm   118.4 ohm   250 ohm
+switch_reference_ron               295.0 ohm   336.2 ohm   168.2 ohm   350 ohm
+residual_p_mv, residual_n_mv       8.5, 6.7    9.6, 7.8    6.2, 5.9
 =================================  ==========  ==========  ==========  ==========
 
-Every cell works at every crossing, and STOP comes at every start. The delay
+Every cell works at every crossing, and STOP comes at every start. The
+switch_ron and track rows were added with vtc_switch. They come from the
+target's command, ``signoff sim signoff/crossings.toml BENCH --corner CORNER
+--samples 0``, run for those two benches alone, and the other rows are those
+of the earlier run on the same cells. Every switch row holds at every
+crossing. The B switch measures the same 336.2 ohm at ss_low_rc as at ss, so
+the corner's resistance setting did not change the extracted wire resistance
+in these runs. The delay
 spread at ff_high_rc misses its row by 0.6 ps. Its five delays are 5.7170,
 5.7236, 5.7289, 5.7338 and 5.7377 ns, the same steady growth with the start as
 at ff, where the row misses too (doc/vtc_comparator.rst gives the cause, the

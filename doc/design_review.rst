@@ -340,3 +340,89 @@ ff, 3.6 V, 85 C; 3.4 pA of substrate current in the 6 um cascode against
 48.6 nA a finger in the 1.5 um one; IBOUT a net of its own, with a 1 V signal
 on it moving the sink by 0.21 uA at 10 MHz; and a sigma of about 0.35 % for the
 source against the sink from the kit's mismatch coefficients, by hand.
+
+Sampling, steering, bias and phases review
+------------------------------------------
+
+These five cases were found in one pass over the plan's sampling switches,
+steering, bias cell, clock phases, track and chain benches and CI time
+budget, with only the requirements and the plan at hand, by reading, hand
+calculation and a few single-threaded ngspice decks on the kit's models. Each
+case changed the plan. Only S4 is covered by a built part so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - S1
+     - One bias line feeds ICMP and the delay stage, whose source is switched
+       on at CLK rising while crossings from 90 ns to 100 ns are still being
+       decided. The source's drain falls from 3.3 V to 1.58 V, and ICMP swings
+       by -35 % and +27 % and is still 0.8 % off 5 ns later (tt), which moves
+       a decision by about 40 ps on part of the range only.
+     - high
+     - ICMP gets a filtered line of its own in vtc_bias, and the delay stage's
+       source is always on, its current steered between its MIM unit and a
+       held node.
+     - Not built. vtc_bias (unbuilt:vtc_bias) and vtc_phases
+       (unbuilt:vtc_phases) bring it, with chain conversions whose crossings
+       fall from 85 ns to 105 ns after CLK rising, against a run with the
+       delay stage on an ideal bias.
+   * - S2
+     - An n-channel steering switch with its gate at VDD is in triode, so its
+       node follows B_N. The sink's drain steps at START by up to 0.38 V (tt)
+       and 0.69 V (ff) with the input, and the step reaches ncas, IBIAS,
+       IBOUT and the comparator.
+     - high
+     - Each steering pair is driven between bias levels that keep both
+       devices saturated up to the crossing at every corner, with the dump
+       nodes inside that range (near 1.2 V on the n side). The p side's
+       headroom at ss_cold must be shown.
+     - Not built. The steering switches (unbuilt:steering) come with a
+       steered-ramp bench that prints the drain step at START and the
+       excursions of pcas, ncas and IBOUT at every corner.
+   * - S3
+     - At 34 s of CPU per 100 ns, the plan's converter benches need about 476
+       CPU minutes over four corners against a budget of 100, and one
+       64-conversion run at a 20 ps step passes the sign-off's default limit
+       of 30 minutes.
+     - medium
+     - Each long bench sets its largest step from its figures, is compared
+       once with a four times smaller step, and has ``minutes``. The CPU time
+       of every bench is reported with every change, and the chain bench is
+       retired once the whole converter runs.
+     - The track bench (0.1 ns step against 0.025 ns at tt, 32 conversions
+       chosen for their CPU time, doc/vtc_switch.rst). The whole
+       ``signoff run`` on two cores is not timed yet.
+   * - S4
+     - With equal 15 um devices, the B switch's n-channel device carries
+       VREFP and the p-channel one VREFN, so at ss the N half's time constant
+       is 3.5 ns against 1.5 ns. A 16 ns track phase leaves 15 mV on the N
+       half only, which gives about -75 dBc of HD2 that does not cancel, and
+       a bench that reads B from the previous held sample could not see it.
+     - medium
+     - The p-channel device of the B switch in vtc_switch is four times as
+       wide as the n-channel one (6 x 10 um against 3 x 5 um). The track
+       bench starts each conversion from the state that the one before it
+       left, reads the sampled charge as the crossing time of ideal 50 uA
+       ramps, and prints the residual of each half.
+     - Rows track_sfdr_db and switch_reference_ron of the track and
+       switch_ron benches at every corner, with the residual of each half
+       (doc/vtc_switch.rst). track_sfdr_db is 79.1 dB or more, and the two
+       halves' residuals lie within 2.3 mV of each other at every corner.
+   * - S5
+     - The kit's model gives a fully-on nfet_g5v0d10v5 negative thermal
+       noise, so a .noise deck with the n-channel halves of the transmission
+       gates and the steering switch in its path reads low and overstates
+       SNDR.
+     - low
+     - The noise bench replaces every fully-on nfet_g5v0d10v5 in its .noise
+       deck by its on-resistance.
+     - Not built. The noise bench (unbuilt:noise) brings a .noise run of one
+       on-switch with and without the replacement, and predicted against
+       measured time noise within 20 %.

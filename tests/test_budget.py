@@ -584,6 +584,10 @@ def samples(mean, relative_sigma, count=30):
             for index, value in enumerate(raw)]
 
 
+SWITCH_INPUT = 120.0
+SWITCH_REFERENCE = 150.0
+
+
 def figures_for(plan, source_factor, sink_factor, offset_factor=1.0):
     return {
         "ramp_source_gain_mc": samples(5.0, plan.chain_sigma(plan.design.source_chain) * source_factor),
@@ -591,6 +595,8 @@ def figures_for(plan, source_factor, sink_factor, offset_factor=1.0):
         "ramp_source_rout": [("tt", 139.0), ("ss", 62.0)],
         "ramp_sink_rout": [("tt", 83.0), ("ff", 95.0)],
         "comparator_offset": [("tt, sigma of 30 samples", plan.offset_sigma() * 1e3 * offset_factor)],
+        "switch_input_ron": [(corner.name, SWITCH_INPUT) for corner in plan.spec.corners],
+        "switch_reference_ron": [(corner.name, SWITCH_REFERENCE) for corner in plan.spec.corners],
     }
 
 
@@ -674,17 +680,141 @@ def test_garbled_figures_fail(tmp_path):
         budget.read_figures(path)
 
 
-def test_figures_file_round_trip(inputs, tmp_path):
-    plan = Budget(*inputs)
-    figures = figures_for(plan, 1.1, 0.9)
-    path = tmp_path / "values.csv"
+def write_figures(path, figures):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["row", "where", "value", "unit", "netlist"])
         writer.writerows([row, where, repr(value), "", "layout"] for row, entries in figures.items()
                          for where, value in entries)
+
+
+def test_figures_file_round_trip(inputs, tmp_path):
+    plan = Budget(*inputs)
+    figures = figures_for(plan, 1.1, 0.9)
+    path = tmp_path / "values.csv"
+    write_figures(path, figures)
     assert budget.read_figures(path) == figures
     assert budget.main(["--figures", str(path)]) == 0
+
+
+# Track-mode settling with the measured switches
+
+def test_settling_bound_against_hand_calculation(inputs):
+    # At tt, 11 units of (9.6 + 0.15 um)^2 x 2 fF/um^2 hold 2091.4 fF and the
+    # track phase is 50 - 30 = 20 ns; half an LSB of 12 bits is 2^-13, so
+    # R = 20 ns / (13 ln 2 x 2091.4 fF) = 1061.3 ohm
+    spec, kit, mirrors = inputs
+    typical = corner_named(spec, "tt")
+    plan = Budget(spec, kit, mirrors)
+    hold = 11 * 2e-15 * (9.6 + 0.15) ** 2
+    expected = 20e-9 / (13 * math.log(2) * hold)
+    print(f"settling bound at tt {plan.settling_bound(typical):.1f} ohm, by hand {expected:.1f} ohm")
+    assert plan.settling_bound(typical) == pytest.approx(expected, rel=1e-6)
+    assert plan.settling_bound(typical) == pytest.approx(1061.3, abs=0.1)
+
+    # Check that the larger half's wiring sets the capacitance
+    wired = Budget(spec, kit, mirrors, Design(wiring={"p": 100e-15, "n": 200e-15}))
+    assert wired.settling_bound(typical) == pytest.approx(20e-9 / (13 * math.log(2) * (hold + 200e-15)), rel=1e-6)
+
+
+def test_static_line_uses_the_settling_bound(inputs):
+    plan = Budget(*inputs)
+    line = {line.quantity: line for line in plan.lines()}["track-mode R, 12-bit settling"]
+    assert line.bound == min(plan.settling_bound(corner) for corner in plan.spec.corners)
+    assert line.where == "ss"
+
+
+def with_switch(figures, row, corner, value):
+    changed = copy.deepcopy(figures)
+    changed[row] = [(where, value if where == corner else old) for where, old in changed[row]]
+    return changed
+
+
+def test_measured_switches_hold(inputs):
+    plan = Budget(*inputs)
+    line = budget.switch_lines(plan, figures_for(plan, 1.0, 1.0))[0]
+    print(*line.cells())
+    assert line.value == pytest.approx(50 + SWITCH_INPUT + SWITCH_REFERENCE)
+    assert line.bound == pytest.approx(plan.settling_bound(corner_named(plan.spec, "ss")))
+    assert line.where == "ss" and line.holds
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "ss_cold"])
+@pytest.mark.parametrize("past", [True, False])
+def test_measured_switches_just_past_the_bound(inputs, corner, past):
+    plan = Budget(*inputs)
+    bound = plan.settling_bound(corner_named(plan.spec, corner))
+    value = bound - 50 - SWITCH_REFERENCE + (0.1 if past else -0.1)
+    figures = with_switch(figures_for(plan, 1.0, 1.0), "switch_input_ron", corner, value)
+    line = budget.switch_lines(plan, figures)[0]
+    print(*line.cells())
+    assert line.where == corner
+    assert line.margin == pytest.approx(-0.1 if past else 0.1, abs=1e-9)
+    assert line.holds != past
+
+
+@pytest.mark.parametrize("worse, better", [("tt", "ff"), ("ff", "tt")])
+def test_measured_switches_keep_the_least_margin(inputs, worse, better):
+    plan = Budget(*inputs)
+    figures = figures_for(plan, 1.0, 1.0)
+    for corner, margin in ((worse, 10.0), (better, 40.0)):
+        bound = plan.settling_bound(corner_named(plan.spec, corner))
+        figures = with_switch(figures, "switch_reference_ron", corner, bound - 50 - SWITCH_INPUT - margin)
+    for order in (1, -1):
+        ordered = {row: entries[::order] for row, entries in figures.items()}
+        line = budget.switch_lines(plan, ordered)[0]
+        print(*line.cells())
+        assert line.where == worse
+        assert line.margin == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("row", ["switch_input_ron", "switch_reference_ron"])
+def test_missing_switch_row_fails(inputs, row):
+    plan = Budget(*inputs)
+    figures = figures_for(plan, 1.0, 1.0)
+    del figures[row]
+    with pytest.raises(BudgetError, match=f"the figures hold no {row}"):
+        budget.switch_lines(plan, figures)
+
+
+@pytest.mark.parametrize("row", ["switch_input_ron", "switch_reference_ron"])
+@pytest.mark.parametrize("edit, message", [
+    (lambda entries: [entry for entry in entries if entry[0] != "ss_cold"], "has no figure at ss_cold"),
+    (lambda entries: [], "has no figure at tt, ss, ff, ss_cold"),
+    (lambda entries: entries + [("tt", 110.0)], "more than one figure at tt"),
+    (lambda entries: entries + [("fs", 110.0)], "'fs', which is not a corner"),
+    (lambda entries: [("tt sample 1", 110.0)] + entries, "'tt sample 1', which is not a corner"),
+    (lambda entries: [(where, -value if where == "ff" else value) for where, value in entries],
+     "at ff that is not a positive number"),
+    (lambda entries: [(where, math.nan if where == "ff" else value) for where, value in entries],
+     "at ff that is not a positive number"),
+])
+def test_garbled_switch_figures_fail(inputs, row, edit, message):
+    plan = Budget(*inputs)
+    figures = figures_for(plan, 1.0, 1.0)
+    figures[row] = edit(figures[row])
+    with pytest.raises(BudgetError, match=message) as error:
+        budget.switch_lines(plan, figures)
+    print(error.value)
+
+
+def test_command_adds_the_measured_switches(inputs, tmp_path, capsys):
+    plan = Budget(*inputs)
+    path = tmp_path / "values.csv"
+    figures = figures_for(plan, 1.0, 1.0)
+    write_figures(path, figures)
+    assert budget.main(["--figures", str(path)]) == 0
+    output = capsys.readouterr().out
+    print(output)
+    assert "track-mode R, measured switches" in output
+
+    # Fail the run on a switch past its bound, and on a run without the switch rows
+    bound = plan.settling_bound(corner_named(plan.spec, "ff"))
+    write_figures(path, with_switch(figures, "switch_input_ron", "ff", bound))
+    assert budget.main(["--figures", str(path)]) == 1
+    del figures["switch_reference_ron"]
+    write_figures(path, figures)
+    assert budget.main(["--figures", str(path)]) == 2
 
 
 # Second simulations of the budget's inputs

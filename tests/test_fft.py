@@ -235,7 +235,7 @@ def test_sfdr_agrees_with_a_sine_fit(tmp_path, source):
         size, cycles, harmonics = SYNTHETIC[source]
         text = log(times(size, cycles, harmonics=harmonics), cycles)
     else:
-        text = (CASES / source).read_text(errors="replace")
+        text = (CASES.parent / source).read_text(errors="replace")
     result, figures = run_post(tmp_path, text)
     assert result.returncode == 0
 

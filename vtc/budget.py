@@ -435,10 +435,11 @@ class Design:
     comparator_delay: float = 10.5e-9
     track_floor: float = 15e-9
 
-    # Track-mode path, source to reference
+    # Track-mode path, source to reference, at the bounds of rows
+    # switch_input_ron and switch_reference_ron
     source_resistance: float = 50.0
-    input_switch: float = 100.0
-    reference_switch: float = 100.0
+    input_switch: float = 250.0
+    reference_switch: float = 350.0
 
     # FFT bench tone and the jitter that the datasheet allows on CLK
     fft_cycles: int = 31
@@ -599,6 +600,12 @@ class Budget:
         nominal = self.kit.unit_capacitance(self.design.unit_side, "nom")
         return self.design.delay_tt * self.kit.unit_capacitance(self.design.unit_side, corner.cap) / nominal
 
+    def settling_bound(self, corner):
+        """Greatest track-mode resistance that settles in the track phase on the larger C_H of a corner."""
+        design = self.design
+        return settling_resistance(design.sample - self.delay(corner), design.settling_bits,
+                                   max(self.wired_hold(corner, half) for half in HALVES))
+
     def longest_ramp(self, corner, current):
         return (self.design.half_swing + self.design.pedestal) * self.hold(corner) / (2 * current)
 
@@ -699,9 +706,7 @@ class Budget:
         # Track-mode settling
         resistance = design.source_resistance + design.input_switch + design.reference_switch
         lines.append(worst([
-            Line(f"track-mode R, {design.settling_bits}-bit settling", resistance,
-                 settling_resistance(design.sample - self.delay(corner), design.settling_bits,
-                                     max(self.wired_hold(corner, half) for half in HALVES)),
+            Line(f"track-mode R, {design.settling_bits}-bit settling", resistance, self.settling_bound(corner),
                  "max", "ohm", 1, corner.name, f"eq. 4.8, {self.hold_source}")
             for corner in corners
         ]))
@@ -864,6 +869,44 @@ def measured_lines(budget, figures):
                  "max", "dBc", 1, where, f"{resistance:.4g} Mohm")]
 
 
+def corner_figures(spec, figures, row):
+    """A row's figure at every corner of the specification, as {corner: value}."""
+    if row not in figures:
+        raise BudgetError(f"the figures hold no {row}")
+    names = [corner.name for corner in spec.corners]
+    values = {}
+    for where, value in figures[row]:
+        if where not in names:
+            raise BudgetError(f"row {row} has a figure at {where!r}, which is not a corner of the specification")
+        if where in values:
+            raise BudgetError(f"row {row} has more than one figure at {where}")
+        values[where] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BudgetError(f"row {row} has no figure at {', '.join(missing)}")
+    return values
+
+
+def switch_lines(budget, figures):
+    """Track-mode settling with the measured input and reference switches at each corner."""
+    rows = ("switch_input_ron", "switch_reference_ron")
+    measured = {}
+    for row in rows:
+        measured[row] = corner_figures(budget.spec, figures, row)
+
+        # Refuse a drop that went the wrong way, since it would pass any bound
+        for where, value in measured[row].items():
+            if not 0 < value < math.inf:
+                raise BudgetError(f"row {row} has an on-resistance at {where} that is not a positive number: {value}")
+
+    lines = []
+    for corner in budget.spec.corners:
+        resistance = budget.design.source_resistance + sum(measured[row][corner.name] for row in rows)
+        lines.append(Line("track-mode R, measured switches", resistance, budget.settling_bound(corner), "max",
+                          "ohm", 1, corner.name, f"eq. 4.8, rows {' + '.join(rows)}"))
+    return [worst(lines)]
+
+
 def table(lines):
     header = ["quantity", "where", "value", "bound", "margin", "", "from"]
     rows = [header] + [line.cells() for line in lines]
@@ -915,7 +958,8 @@ def main(arguments=None):
         if options.figures:
             print(f"reading {shown(options.figures)}", flush=True)
             figures = read_figures(options.figures)
-            lines += measured_lines(budget, figures) + compare_lines(budget, figures) + offset_lines(budget, figures)
+            lines += measured_lines(budget, figures) + switch_lines(budget, figures)
+            lines += compare_lines(budget, figures) + offset_lines(budget, figures)
     except BudgetError as error:
         print(f"budget: error: {error}", file=sys.stderr)
         return 2

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from vtc import array_sizes, comparator, hold, mim_sizes, mirror_sizes, mos_sizes, pair_sizes, ramp
+from vtc import array_sizes, comparator, hold, mim_sizes, mirror_sizes, mos_sizes, pair_sizes, ramp, switch
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gds"
@@ -15,6 +15,7 @@ CELLS = [
     ramp.build,
     hold.build,
     comparator.build,
+    switch.build,
     mim_sizes.build,
     mos_sizes.build,
     pair_sizes.build,

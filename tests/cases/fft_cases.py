@@ -4,8 +4,8 @@ import math
 
 import numpy
 
-# Bench logs for the fit comparison, relative to this folder
-RECORDS = []
+# Bench logs for the fit comparison, relative to tests/
+RECORDS = ["fixtures/track_tt.log"]
 
 OFFSET = 30000
 AMPLITUDE = 23000

@@ -175,6 +175,22 @@ vtc_comparator marks the crossing of B_P and B_N. An n-channel input pair of 100
 | STOP | output | 3.3 V logic, high once the ramps have crossed |
 | VDD, VSS | supply | supply and ground |
 
+### vtc_switch
+
+vtc_switch holds one half's sampling switches and is placed twice in the converter. A bootstrapped n-channel switch of four 5 um fingers connects the input to T while it tracks, its gate held one supply above the input by a 20 um x 20 um MIM capacitor drawn with `fogmatch.mim`. A transmission gate puts T at VCM during the conversion, and a second one holds B at its reference until the sampling instant, when SB falls (bottom-plate sampling). The p-channel device of the B switch is four times as wide as the n-channel one because it carries the N half's current at VREFN = 2.2 V. Inverters inside the cell make the complements of SB, ST and SC. The track bench (benches/track.sp) samples a coherent sine through two extracted vtc_switch cells onto the extracted vtc_hold and reads the sampled charge as the crossing times of ideal ramps, which the post script benches/fft.py turns into SFDR. The switch_ron bench (benches/switch_ron.sp) measures the on-resistance of the input and B switches. doc/vtc_switch.rst gives its design and figures.
+
+| Port | Direction | Function |
+|---|---|---|
+| IN | input | the half's input, tracked onto T |
+| T | analog | bottom plates of the half's C_H |
+| B | analog | top plates of the half's C_H, held at VREF while SB is high |
+| VREF | input | the half's reference, VREFP = 0.8 V or VREFN = 2.2 V |
+| VCM | input | common-mode level that T is driven to during a conversion |
+| SB | input | 3.3 V logic, B switch closed while high; its falling edge is the sampling instant |
+| ST | input | 3.3 V logic, input switch closed while high |
+| SC | input | 3.3 V logic, T driven to VCM while high |
+| VDD, VSS | supply | 3.3 V and ground |
+
 ### Sizes cells
 
 The sizes cells are not part of the converter. They are listed in signoff/vtc.toml so that the sign-off's DRC, LVS and extraction judge each primitive at both ends of its range, and each has its own schematic in cells/. Every instance sits in its own guard ring, or in one substrate ring for the MIM cells, with its pins on ports numbered by instance. The sizes are fixed in the generators, whose lists give each instance's parameters.
@@ -189,7 +205,7 @@ The sizes cells are not part of the converter. They are listed in signoff/vtc.to
 
 ## Layout checks
 
-`make checks` runs the library's own checks on the built layouts: the guard ring check on vtc_ramp and vtc_comparator, the centroid check on the mirrors of vtc_ramp, on vtc_hold and on the pair and mirrors of vtc_comparator, and the dummy ring check on vtc_hold. You can run each of them on any GDS file:
+`make checks` runs the library's own checks on the built layouts: the guard ring check on vtc_ramp, vtc_comparator and vtc_switch, the centroid check on the mirrors of vtc_ramp, on vtc_hold and on the pair and mirrors of vtc_comparator, and the dummy ring check on vtc_hold. You can run each of them on any GDS file:
 
     .venv/bin/python -m fogmatch.check guard-ring build/gds/vtc_ramp.gds vtc_ramp
     .venv/bin/python -m fogmatch.check centroid build/gds/vtc_hold.gds vtc_hold BP:11 BN:11
@@ -200,7 +216,7 @@ The centroid check fails when the nets of a matched group have unequal unit coun
 
 ## Sizing budget
 
-`make budget` prints the converter's sizing budget (vtc/budget.py): the kT/C, settling, jitter and ramp noise bounds of the Voltage-to-Time Converter thesis, the time range and conversion window at each corner's MIM capacitance and the wiring across it, HD2 from the ramp's output resistance, the slope mismatch stage by stage, the comparator's offset and the current budget branch by branch. It reads the limits from signoff/vtc.limits.toml, the mismatch and MIM coefficients from the kit's model files, the mirror sizes from cells/vtc_ramp.spice, the hold units from cells/vtc_hold.spice, the wiring across each C_H from build/extracted/vtc_hold.spice when `make netlists` has written it, and the pair, load and bias sizes from cells/vtc_comparator.spice, and prints each line with its value, bound and margin. Without the extracted netlist its range, window and settling lines use the MIM units alone and say so. With `--figures build/signoff/vtc/spec/values.csv` it also holds the mirror chains' sigma against the 30 mismatch samples of the bench benches/currents.sp, and the comparator's offset sigma against that of row comparator_offset. doc/budget.rst lists its inputs and figures.
+`make budget` prints the converter's sizing budget (vtc/budget.py): the kT/C, settling, jitter and ramp noise bounds of the Voltage-to-Time Converter thesis, the time range and conversion window at each corner's MIM capacitance and the wiring across it, HD2 from the ramp's output resistance, the slope mismatch stage by stage, the comparator's offset and the current budget branch by branch. It reads the limits from signoff/vtc.limits.toml, the mismatch and MIM coefficients from the kit's model files, the mirror sizes from cells/vtc_ramp.spice, the hold units from cells/vtc_hold.spice, the wiring across each C_H from build/extracted/vtc_hold.spice when `make netlists` has written it, and the pair, load and bias sizes from cells/vtc_comparator.spice, and prints each line with its value, bound and margin. Without the extracted netlist its range, window and settling lines use the MIM units alone and say so. With `--figures build/signoff/vtc/spec/values.csv` it also holds the mirror chains' sigma against the 30 mismatch samples of the bench benches/currents.sp, the comparator's offset sigma against that of row comparator_offset, and the track-mode settling against the measured on-resistance of the input and B switches at each corner (rows switch_input_ron and switch_reference_ron). doc/budget.rst lists its inputs and figures.
 
 ## Repository
 
