@@ -5,7 +5,7 @@ import math
 import numpy
 
 # Bench logs for the fit comparison, relative to tests/
-RECORDS = ["fixtures/track_tt.log"]
+RECORDS = ["fixtures/track_tt.txt"]
 
 OFFSET = 30000
 AMPLITUDE = 23000
