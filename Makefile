@@ -7,7 +7,7 @@ CONFIG := signoff/vtc.toml
 
 FIGURES := build/signoff/vtc/spec/values.csv
 
-.PHONY: all layouts netlists checks budget test crossings clean
+.PHONY: all layouts netlists checks budget test crossings chain-study clean
 
 all: layouts netlists
 	@echo
@@ -45,15 +45,16 @@ checks: layouts
 budget: .venv/.installed
 	$(PYTHON) -m vtc.budget
 
-# Time the sign-off here because it is most of a CI run, then hold the
-# budget's mismatch sigma against the run's 30 samples, with the extracted
-# wiring across C_H in its range, window and settling lines
+# Time the sign-off and each of its benches here because they are most of a
+# CI run, then hold the budget's mismatch sigma against the run's 30 samples,
+# with the extracted wiring across C_H in its range, window and settling lines
 test: .venv/.installed layouts
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory checks
 	@mkdir -p build; start=$$(date +%s); status=0; \
 	signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
+	$(PYTHON) -m vtc.run_times
 	signoff extract $(CONFIG) vtc_hold
 	$(PYTHON) -m vtc.budget --figures $(FIGURES)
 
@@ -69,6 +70,20 @@ crossings: netlists
 		signoff sim signoff/crossings.toml $$bench --corner $$corner --samples 0 \
 			| tee build/crossings/$$bench-$$corner.txt || status=1; \
 	done; done; exit $$status
+
+# Run the chain at one corner as it is and with each part made ideal in turn,
+# to find the largest source of distortion
+CHAIN_STUDY := chain chain_ideal_switch chain_ideal_ramp chain_ideal_comparator
+CHAIN_CORNER := tt
+
+chain-study: netlists
+	$(PYTHON) benches/chain_study.py
+	@status=0; for bench in $(CHAIN_STUDY); do \
+		echo "signoff sim signoff/chain_study.toml $$bench --corner $(CHAIN_CORNER)"; \
+		signoff sim signoff/chain_study.toml $$bench --corner $(CHAIN_CORNER) \
+			--out build/chain_study/$$bench-$(CHAIN_CORNER) \
+			| tee build/chain_study/$$bench-$(CHAIN_CORNER).txt || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -13,6 +13,8 @@ X2 bp tp bn tn 0 vtc_hold
 X3 vddc 0 icmp bp bn stop vtc_comparator
 Cstop stop 0 20f
 Ehalf half 0 VDD 0 0.5
+.param step=20p
+.csparam step={step}
 
 * T is at VCM, and the switches hold B at the start of a conversion until
 * 10 ns, standing in for the steering switches of the whole converter
@@ -36,7 +38,7 @@ let index = 0
 foreach start $starts
   alterparam start = $start
   reset
-  tran 20p 100n
+  tran $&step 100n 0 $&step
 
   * time each delay from the crossing of B_P and B_N to STOP at half the supply
   meas tran crossing when v(bp)=v(bn) cross=1

@@ -13,9 +13,11 @@ En inn 0 vol='1.5 - v(vd)/2'
 Ehalf half 0 VDD 0 0.5
 X1 VDD 0 icmp inp inn stop vtc_comparator
 Cstop stop 0 20f
+.param step=2n
+.csparam step={step}
 
 .control
-tran 2n 4u
+tran $&step 4u 0 $&step
 
 * find the input at each edge of STOP, rising on the way up and falling on the way down
 meas tran up_v find v(vd) when v(stop)=v(half) rise=1

@@ -11,6 +11,11 @@ Vn outn 0 1.9
 Vb ibout 0 dc {vdd-1.5} pwl(0 0 2u {vdd-1.5})
 X1 VDD 0 ibias outp outn ibout vtc_ramp
 
+* Keep the step at 5 ns or less, because at 10 ns the output currents ring
+* from one point to the next and the last point reads up to 0.15 uA low.
+.param step=5n
+.csparam step={step}
+
 .control
 
 * measure currents with B_P held at 1.1 V and B_N at 1.9 V
@@ -63,20 +68,21 @@ let bias_high_ua = vecmax(-i(vb))*1e6
 print bias_low_ua bias_high_ua
 
 * ramp the supply and IBIAS up together from zero, so the loop must start by itself
-tran 10n 40u uic
+tran $&step 40u 0 $&step uic
 let source = i(vp)
 let sink = -i(vn)
 let start_source_ua = source[length(source) - 1]*1e6
 let start_sink_ua = sink[length(sink) - 1]*1e6
 let outside = (abs(source*1e6/start_source_ua - 1) gt 0.01) + (abs(sink*1e6/start_sink_ua - 1) gt 0.01)
 let settle_us = vecmax(time*(outside gt 0))*1e6
-let peak_sink_ua = vecmax(sink)*1e6
+* skip the first 100 ns, where the uic start moves a few pC in one step
+let peak_sink_ua = vecmax(sink*(time gt 100n))*1e6
 let peak_ibias_v = vecmax(v(ibias))
 print start_source_ua start_sink_ua settle_us peak_sink_ua peak_ibias_v
 
 * let IBIAS arrive 20 us after the supply
 alter @ven[pwl] = [ 0 0 20u 0 22u 1 ]
-tran 10n 45u uic
+tran $&step 45u 0 $&step uic
 let late_source_ua = i(vp)[length(i(vp)) - 1]*1e6
 let late_sink_ua = -i(vn)[length(i(vn)) - 1]*1e6
 print late_source_ua late_sink_ua

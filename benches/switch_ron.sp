@@ -4,6 +4,12 @@
 * throughout. From 60 ns, 100 uA is drawn out of T and pushed into B, and
 * each resistance is the change in its drop over that current.
 .param vin=1.65
+
+* Keep the step at 0.4 ns or less, because at 0.8 ns the input switch
+* resistance at ff moves by 14 ohm.
+.param step=0.4n
+.csparam step={step}
+
 Vdd VDD 0 {vdd}
 Vi in 0 {vin}
 Vrp vrefp 0 0.8
@@ -25,7 +31,7 @@ let index = 0
 foreach level $inputs
   alterparam vin = $level
   reset
-  tran 0.1n 90n 0 0.1n
+  tran $&step 90n 0 $&step
 
   * input switch drop before and after the step
   meas tran t_idle find v(tp) at=59n

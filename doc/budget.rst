@@ -94,7 +94,7 @@ Longest conversion                          ss        73.6 ns     77.1 ns max   
 Track phase                                 ss        15.9 ns     15 ns min
 HD2 at the 8 Mohm row floor                           -70.1 dBc   -70 dBc max    A / (4 I_R R), A = 0.5 V
 HD2 at the least extracted chord            ss        -87.9 dBc   -70 dBc max    ramp_sink_rout, 62.2 Mohm
-Track-mode R, measured switches             ss        604.3 ohm   698 ohm max    rows switch_input_ron + switch_reference_ron
+Track-mode R, measured switches             ss        604.1 ohm   698 ohm max    rows switch_input_ron + switch_reference_ron
 SFDR of the distortion lines                          67.0 dB     60 dB min      row sfdr
 Slope mismatch sigma                                  0.324 %     1 % max        row slope_mismatch_sigma
 1 % systematic plus three sigma                       1.97 %      3 % max        row slope_mismatch

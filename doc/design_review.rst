@@ -309,7 +309,9 @@ row says so.
    * - D3
      - The loop overshoots at power-up. The sink peaks near 700 uA on the
        extracted netlist, and IBOUT at about 8 x, for a fraction of a
-       microsecond.
+       microsecond. The 700 uA was later found to be the charge of the
+       bench's first step after ``uic``; read after the first 100 ns, the
+       peak is 244 uA to 450 uA (doc/vtc_ramp.rst).
      - low
      - The ramp bench prints settle_us and peak_sink_ua, and doc/vtc_ramp.rst
        states a power-up wait of about 5 us. vtc_bias must stand the

@@ -112,7 +112,9 @@ the specification and at ss, 3.0 V, -40 C (corner ss_cold), which the
 operating range allows.
 
 The figures below come from ``signoff sim signoff/vtc.toml ramp``, on the
-netlist extracted from the layout.
+netlist extracted from the layout. The start-up figures, settle_us and
+peak_sink_ua are from ``signoff run signoff/vtc.toml`` at the bench's 5 ns
+step.
 
 =====================  ========  ========  ========  ========  ==============
 Figure                 tt        ss        ff        ss_cold   Row
@@ -125,20 +127,22 @@ rout_sink_mohm         83        62        95        90        8 or more
 bias_ua                10.001    10.000    10.001    10.000    9.8 to 10.2
 bias_low_ua            9.998     9.995     9.999     9.999     9.8 or more
 bias_high_ua           10.001    10.001    10.002    10.001    10.2 or less
-start_source_ua        49.88     50.11     49.86     50.03     49 or more
-start_sink_ua          49.95     50.01     49.90     50.01     49 or more
-late_source_ua         50.07     50.01     50.07     50.10     49 or more
-late_sink_ua           50.06     50.02     50.17     50.05     49 or more
+start_source_ua        50.02     49.99     50.01     50.03     49 or more
+start_sink_ua          50.01     50.00     50.00     50.01     49 or more
+late_source_ua         50.04     50.02     49.98     50.04     49 or more
+late_sink_ua           50.00     50.01     49.99     50.01     49 or more
 supply_ua              90.01     90.00     90.01     90.00     100 or less
-settle_us              4.79      4.98      4.75      5.13
-peak_sink_ua           698       710       686       702
+settle_us              4.75      4.97      4.86      5.09
+peak_sink_ua           313       244       450       419
 peak_ibias_v           2.26      2.24      2.29      2.43
 =====================  ========  ========  ========  ========  ==============
 
 At power-up the loop overshoots before it settles. With the supply and IBIAS
-rising over 2 us, the sink peaks near 700 uA for a fraction of a microsecond
-and both outputs stay within 1 % of their final value from about 5 us on
-(settle_us). The converter must therefore wait about 5 us after IBIAS is
+rising over 2 us, the sink peaks at 244 uA to 450 uA for a fraction of a
+microsecond and both outputs stay within 1 % of their final value from about
+5 us on (settle_us). The peak is read after the first 100 ns of the run,
+because the charge that the ``uic`` start moves in its first step would
+otherwise set it (doc/time_steps.rst). The converter must therefore wait about 5 us after IBIAS is
 present before its first conversion, and the cells that IBOUT feeds must stand
 a short overshoot. IBIAS rises to at most 2.43 V while the loop starts, which
 the bias generator's ceiling of VDD - 0.3 V allows at every corner.

@@ -114,7 +114,7 @@ record between the gate and the source or drain of any device of either cell.
 
 The switch_ron bench (benches/switch_ron.sp) steps 100 uA through each
 switch of one extracted cell and reads the on-resistance from the voltage
-step. input_ohm is the greatest of the input switch at 1.15 V, 1.65 V and
+step, with a largest time step of 0.4 ns (doc/time_steps.rst). input_ohm is the greatest of the input switch at 1.15 V, 1.65 V and
 2.15 V, and reference_ohm the greater of the B switch at VREFP and at VREFN.
 
 Figures
@@ -127,7 +127,7 @@ Row                   tt        ss        ff        ss_cold   Limit
 ====================  ========  ========  ========  ========  =============
 track_sfdr_db         80.3 dB   80.9 dB   91.0 dB   79.1 dB   70 dB or more
 switch_stress_v       3.86 V    3.51 V    4.19 V    3.54 V    5.5 V or less
-switch_input_ron      160.6     218.2     120.0     146.6     250 ohm or
+switch_input_ron      160.4     217.9     119.3     146.7     250 ohm or
                                                               less
 switch_reference_ron  234.1     336.2     168.2     226.3     350 ohm or
                                                               less

@@ -13,9 +13,11 @@ From the top of the repository, run:
 
 `make` sets up a virtual environment in .venv, builds every layout and netlist, and prints where they are. The layouts are written to build/gds/, and the extracted netlists to build/extracted/. The schematics are the files in cells/.
 
-`make test` runs the unit tests and then `signoff run signoff/vtc.toml`, which judges the converter's cells. Only SIGNOFF PASS on the last line of its output means that they are signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, one row per line with its reason and best figure. CI prints that list just before it runs `make test`. SIGNOFF FAIL makes `make test` fail. After the sign-off, `make test` prints the sizing budget with the run's figures and fails if a line misses its bound.
+`make test` runs the unit tests and then `signoff run signoff/vtc.toml`, which judges the converter's cells. Only SIGNOFF PASS on the last line of its output means that they are signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, one row per line with its reason and best figure. CI prints that list just before it runs `make test`. SIGNOFF FAIL makes `make test` fail. After the sign-off, `make test` prints the time that each bench's runs took (`python -m vtc.run_times`), then the sizing budget with the run's figures, and fails if a budget line misses its bound.
 
 `make crossings` runs each cell's shortest benches once at the crossings of the operating range that the signed-off corners leave out (signoff/crossings.toml), and leaves their output in build/crossings/. It is not part of CI, and doc/crossings.rst gives its results.
+
+`make chain-study` runs the chain bench at tt as it is and with the input switches, the ramp currents and the comparator made ideal in turn (benches/chain_study.py writes those decks into build/chain_study/, and signoff/chain_study.toml names them). It is not part of CI, and doc/chain.rst gives its results.
 
 ## Requirements
 
@@ -177,7 +179,7 @@ vtc_comparator marks the crossing of B_P and B_N. An n-channel input pair of 100
 
 ### vtc_switch
 
-vtc_switch holds one half's sampling switches and is placed twice in the converter. A bootstrapped n-channel switch of four 5 um fingers connects the input to T while it tracks, its gate held one supply above the input by a 20 um x 20 um MIM capacitor drawn with `fogmatch.mim`. A transmission gate puts T at VCM during the conversion, and a second one holds B at its reference until the sampling instant, when SB falls (bottom-plate sampling). The p-channel device of the B switch is four times as wide as the n-channel one because it carries the N half's current at VREFN = 2.2 V. Inverters inside the cell make the complements of SB, ST and SC. The track bench (benches/track.sp) samples a coherent sine through two extracted vtc_switch cells onto the extracted vtc_hold and reads the sampled charge as the crossing times of ideal ramps, which the post script benches/fft.py turns into SFDR. The switch_ron bench (benches/switch_ron.sp) measures the on-resistance of the input and B switches. doc/vtc_switch.rst gives its design and figures.
+vtc_switch holds one half's sampling switches and is placed twice in the converter. A bootstrapped n-channel switch of four 5 um fingers connects the input to T while it tracks, its gate held one supply above the input by a 20 um x 20 um MIM capacitor drawn with `fogmatch.mim`. A transmission gate puts T at VCM during the conversion, and a second one holds B at its reference until the sampling instant, when SB falls (bottom-plate sampling). The p-channel device of the B switch is four times as wide as the n-channel one because it carries the N half's current at VREFN = 2.2 V. Inverters inside the cell make the complements of SB, ST and SC. The track bench (benches/track.sp) samples a coherent sine through two extracted vtc_switch cells onto the extracted vtc_hold and reads the sampled charge as the crossing times of ideal ramps, which the post script benches/fft.py turns into SFDR. The switch_ron bench (benches/switch_ron.sp) measures the on-resistance of the input and B switches. doc/vtc_switch.rst gives its design and figures. The chain bench (benches/chain.sp) runs the same record through the extracted vtc_switch, vtc_hold, vtc_ramp and vtc_comparator together, with ideal phases, steering and bias in place of the cells not built yet, and turns STOP minus START into chain_sfdr_db. doc/chain.rst gives its figures.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -226,7 +228,7 @@ The centroid check fails when the nets of a matched group have unequal unit coun
 | vtc/ | a layout generator for each converter cell, and the sizing budget |
 | cells/ | SPICE schematics, one per cell |
 | benches/ | ngspice testbenches and the scripts that turn their results into figures |
-| signoff/ | the sign-off configuration vtc.toml, the locked specification vtc.limits.toml, the pending list, and crossings.toml, which `make crossings` uses |
+| signoff/ | the sign-off configuration vtc.toml, the locked specification vtc.limits.toml, the pending list, crossings.toml, which `make crossings` uses, and chain_study.toml, which `make chain-study` uses |
 | tests/ | unit tests, with their inputs in tests/cases, files from elsewhere in tests/fixtures and fault patches in tests/faults |
 | doc/ | cell design notes, the sizing budget and the design review table |
 
