@@ -398,9 +398,13 @@ case changed the plan. Only S4 is covered by a built part so far.
        once with a four times smaller step, and has ``minutes``. The CPU time
        of every bench is reported with every change, and the chain bench is
        retired once the whole converter runs.
-     - The track bench (0.1 ns step against 0.025 ns at tt, 32 conversions
-       chosen for their CPU time, doc/vtc_switch.rst). The whole
-       ``signoff run`` on two cores is not timed yet.
+     - The time step and ``minutes`` of every bench, each long transient
+       bench checked once against a four times smaller step
+       (doc/time_steps.rst), the 32-conversion record of the track and chain
+       benches, and the run time of each bench, which ``make test`` prints. A
+       whole ``.ci/run`` on a clean clone restricted to two cores took
+       41 min 6 s, with 74.9 CPU minutes in the benches (doc/ci_time.rst).
+       It must be timed again with the whole converter.
    * - S4
      - With equal 15 um devices, the B switch's n-channel device carries
        VREFP and the p-channel one VREFN, so at ss the N half's time constant

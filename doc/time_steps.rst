@@ -269,6 +269,45 @@ ss_cold  0.4 ns  137.62  141.68  146.72  146.72     226.319        6.9
 ss_cold  0.1 ns  137.58  142.17  146.64  146.64     226.328        13.5
 =======  ======  ======  ======  ======  =========  =============  =====
 
+track
+-----
+
+The track bench's step was set with its record when vtc_switch was built, at
+tt on the extracted cells (doc/vtc_switch.rst gives the table). At 0.1 ns it
+reads track_sfdr_db 80.3 dB against 85.2 dB at 0.025 ns, on the safe side, and
+the residuals and the stress agree within 0.02 mV and 3 mV. The 0.1 ns step
+costs 140 s of CPU and the 0.025 ns step 443 s.
+
+chain
+-----
+
+The chain bench runs at a largest step of 0.1 ns. These runs of
+``signoff sim signoff/vtc.toml chain --corner CORNER --at step=STEP`` on the
+extracted cells set it (the 0.025 ns run at tt needed ``patience = 3`` in a
+configuration that includes signoff/vtc.toml, because it outlasts the
+bench's own time-out):
+
+=======  ========  ============  ===================  ========
+Corner   Step      chain_sfdr    largest spur         CPU s
+=======  ========  ============  ===================  ========
+tt       0.1 ns    69.5 dB       lowest bin, -69.5    550
+tt       0.05 ns   77.2 dB       HD2, -77.2           1097
+tt       0.025 ns  77.0 dB       HD2, -77.0           2375
+ss       0.1 ns    58.5 dB       HD2, -58.5           627
+ss       0.05 ns   58.1 dB       HD2, -58.1           1103
+=======  ========  ============  ===================  ========
+
+At 0.1 ns the integration error shows as a slow wander of about 10 ps over
+the record, in the lowest bin at -69.5 dBc at tt, and the figure reads
+7.5 dB low there. At ss, where the distortion of the circuit itself is
+larger, the two steps agree within 0.4 dB, so the miss of the 60 dB row at
+ss is not an artefact of the step. A step of 0.05 ns would double the
+bench's 44 CPU minutes over its four corners and take the sign-off past its
+budget of 100 minutes, so the bench keeps 0.1 ns, whose error floor lies
+9.5 dB above the row. The same deck with ``.option method=gear`` read
+74.0 dB at tt at 0.1 ns for 626 s of CPU, which is the cheapest way to lower
+that floor if the row ever needs it.
+
 CPU time at each corner
 -----------------------
 
