@@ -40,6 +40,8 @@ checks: layouts
 	$(PYTHON) -m fogmatch.check centroid build/gds/vtc_comparator.gds vtc_comparator --gate ICMP \
 		drain=ICMP:4 drain=tail:40 drain=o2:12
 	$(PYTHON) -m fogmatch.check guard-ring build/gds/vtc_switch.gds vtc_switch
+	$(PYTHON) -m fogmatch.check guard-ring build/gds/vtc_bias.gds vtc_bias
+	$(PYTHON) -m fogmatch.check centroid build/gds/vtc_bias.gds vtc_bias --gate IBOUT drain=IBOUT:4 drain=IDLY:4
 
 # Print the sizing budget from the specification, the kit and the schematics
 budget: .venv/.installed

@@ -350,7 +350,7 @@ These five cases were found in one pass over the plan's sampling switches,
 steering, bias cell, clock phases, track and chain benches and CI time
 budget, with only the requirements and the plan at hand, by reading, hand
 calculation and a few single-threaded ngspice decks on the kit's models. Each
-case changed the plan. Only S4 is covered by a built part so far.
+case changed the plan. S3 and S4 are covered, and S1 in part.
 
 .. list-table::
    :header-rows: 1
@@ -371,10 +371,12 @@ case changed the plan. Only S4 is covered by a built part so far.
      - ICMP gets a filtered line of its own in vtc_bias, and the delay stage's
        source is always on, its current steered between its MIM unit and a
        held node.
-     - Not built. vtc_bias (unbuilt:vtc_bias) and vtc_phases
-       (unbuilt:vtc_phases) bring it, with chain conversions whose crossings
-       fall from 85 ns to 105 ns after CLK rising, against a run with the
-       delay stage on an ideal bias.
+     - In part. vtc_bias gives ICMP a gate line of its own behind a
+       low-pass filter (doc/vtc_bias.rst), and the bias bench's rows hold its
+       currents. The delay stage's steering comes with vtc_phases
+       (unbuilt:vtc_phases), and with it the chain conversions whose
+       crossings fall from 85 ns to 105 ns after CLK rising, against a run
+       with the delay stage on an ideal bias.
    * - S2
      - An n-channel steering switch with its gate at VDD is in triode, so its
        node follows B_N. The sink's drain steps at START by up to 0.38 V (tt)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from vtc import array_sizes, comparator, hold, mim_sizes, mirror_sizes, mos_sizes, pair_sizes, ramp, switch
+from vtc import array_sizes, bias, comparator, hold, mim_sizes, mirror_sizes, mos_sizes, pair_sizes, ramp, switch
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gds"
@@ -16,6 +16,7 @@ CELLS = [
     hold.build,
     comparator.build,
     switch.build,
+    bias.build,
     mim_sizes.build,
     mos_sizes.build,
     pair_sizes.build,

@@ -193,6 +193,17 @@ vtc_switch holds one half's sampling switches and is placed twice in the convert
 | SC | input | 3.3 V logic, T driven to VCM while high |
 | VDD, VSS | supply | 3.3 V and ground |
 
+### vtc_bias
+
+vtc_bias takes the 10 uA that IBOUT of vtc_ramp sinks into a p-channel diode of its own and hands it on as ICMP, into the comparator's diode, and IDLY, the always-on current of the delay stage. ICMP comes from a gate line of its own, filtered from the diode's line by a long p-channel device and a MIM capacitor, so that nothing that switches can reach the comparator's bias. The bias bench (benches/bias.sp) powers the extracted vtc_ramp, vtc_bias and vtc_comparator up together and reads both currents. doc/vtc_bias.rst gives its design and figures. The other benches still stand in for it with ideal sources (signoff/pending).
+
+| Port | Direction | Function |
+|---|---|---|
+| IBOUT | input | the 10 uA reference that vtc_ramp draws out of the diode |
+| ICMP | output | 10 uA into the comparator's diode |
+| IDLY | output | 10 uA for the delay stage, whose drain must be held |
+| VDD, VSS | supply | supply and ground |
+
 ### Sizes cells
 
 The sizes cells are not part of the converter. They are listed in signoff/vtc.toml so that the sign-off's DRC, LVS and extraction judge each primitive at both ends of its range, and each has its own schematic in cells/. Every instance sits in its own guard ring, or in one substrate ring for the MIM cells, with its pins on ports numbered by instance. The sizes are fixed in the generators, whose lists give each instance's parameters.
@@ -207,7 +218,7 @@ The sizes cells are not part of the converter. They are listed in signoff/vtc.to
 
 ## Layout checks
 
-`make checks` runs the library's own checks on the built layouts: the guard ring check on vtc_ramp, vtc_comparator and vtc_switch, the centroid check on the mirrors of vtc_ramp, on vtc_hold and on the pair and mirrors of vtc_comparator, and the dummy ring check on vtc_hold. You can run each of them on any GDS file:
+`make checks` runs the library's own checks on the built layouts: the guard ring check on vtc_ramp, vtc_comparator, vtc_switch and vtc_bias, the centroid check on the mirrors of vtc_ramp, on vtc_hold, on the pair and mirrors of vtc_comparator and on the mirror of vtc_bias, and the dummy ring check on vtc_hold. You can run each of them on any GDS file:
 
     .venv/bin/python -m fogmatch.check guard-ring build/gds/vtc_ramp.gds vtc_ramp
     .venv/bin/python -m fogmatch.check centroid build/gds/vtc_hold.gds vtc_hold BP:11 BN:11
