@@ -54,7 +54,8 @@ narrower than about 0.71 um                                                     
 A wide ring whose corner contacts were       licon.2 (0.165 um), seen first in the new   The side walls' contacts keep a spacing clear
 placed from its unsnapped middle             mos_sizes                                   of the snapped corner rows
 Fingers wider than the ring's taps reach     LU.2, LU.3 in Magic's full rules            mos, pair and mirror refuse them, naming the
-                                                                                         rule and the widest finger they take
+                                                                                         rule and the widest finger they take, for
+                                                                                         unequal fingers with the others as given
 A cascoded mirror whose reference cascodes   met2 tracks overlapping, vias overhanging   Tracks are fitted to the strips at the met2
 are wider than the matched rows              met1, the gate strap left unconnected       pitch, the reference cascodes are placed
                                                                                          first over the strap, and met3 verticals are
@@ -77,3 +78,18 @@ outside CI at three widths: 29.2 um and 30 um (reach 15.57 um and 15.97 um)
 were flagged LU.2 and LU.3, and 28.07 um (reach 15.0 um), the widest that mos
 accepts, was clean. Two fingers of 100 um and 1.005 um in mos_sizes are
 reached from the side walls and are clean too.
+
+A row of fingers of unequal widths needs a step region wherever two
+neighbours differ, so it is longer than a row of as many equal fingers.
+``mos`` measures its reach with the diffusion taken as tall as its widest
+finger over the whole row. When the row is refused, the message names the
+widest that the widest finger (every finger at the greatest width, if
+several share it) can be with the other fingers as given, on the 5 nm grid.
+The search allows for the step regions that appear or vanish as that finger
+passes a neighbour's width. Where no width of that finger helps, because the
+row is too long for its other fingers, the message names the row's length
+and the longest row that the ring's taps reach. For example, a row of ten
+fingers 2.065 um long from 0.495 um to 39.095 um wide with dummies is
+refused with a bound of 28.07 um for its widest finger, and mos_sizes draws
+it with that finger at 28.07 um, clean in the kit's DRC. Rows of equal
+fingers keep the message and bound that they had.

@@ -105,24 +105,84 @@ def row_length(gate_widths, l):
 
 def tap_distance(gate_widths, l, tie):
     """Greatest distance from the row's diffusion to the taps of a ring around it, at the tie length or the usual ring."""
+    return length_reach(row_length(gate_widths, l), max(gate_widths), tie)
+
+
+def length_reach(length, tallest, tie):
+    """Greatest distance from a row's diffusion of a length and height to the taps of its ring."""
     ring_width = 2 * (tie - DEVICE_GAP) if tie else RING_WIDTH
-    length = row_length(gate_widths, l)
-    tallest = max(gate_widths)
     box = Box(-DEVICE_GAP, -DEVICE_GAP, length + DEVICE_GAP, tallest + STRAP_GAP + STRAP_HEIGHT + DEVICE_GAP)
     return tap_reach([Box(0, 0, length, tallest)], box, ring_width)
 
 
-def check_reach(kind, gate_widths, l, tie):
+def with_dummies(widths, dummies):
+    """Widths of the gates of a row, each dummy as wide as the finger beside it."""
+    return ((widths[0],) + widths + (widths[-1],)) if dummies else widths
+
+
+def widest_below(holds, low, high, breaks):
+    """Greatest grid value from low to below high at which a condition holds, or None.
+
+    The row length steps where the varied fingers meet another finger's width,
+    so the condition is monotone only between those widths. Each open span is
+    searched on its own from the top down, and each width between them is
+    tried alone.
+    """
+    edges = sorted({low, high} | {value for value in breaks if low < value < high}, reverse=True)
+    for top, bottom in zip(edges, edges[1:]):
+        if round((top - bottom) / GRID) > 1:
+            found = largest(holds, bottom + GRID, top - GRID, GRID)
+            if found is not None:
+                return found
+        if holds(bottom):
+            return bottom
+    return None
+
+
+def check_reach(kind, widths, l, tie, dummies):
     """Refuse fingers so wide that part of the row lies beyond the reach of its ring's taps."""
     rule = LATCH_UP[kind]
     limit = RULES[rule] + 1e-9
+    gate_widths = with_dummies(widths, dummies)
     if tap_distance(gate_widths, l, tie) <= limit:
         return
     count = len(gate_widths)
-    widest = largest(lambda w: tap_distance((w,) * count, l, tie) <= limit, DEVICES[kind]["w_min"], max(gate_widths), GRID)
+    asked = max(widths)
+    others = {width for width in widths if width != asked}
+
+    # Vary every finger at the greatest width and keep the others
+    def holds(width):
+        varied = tuple(width if each == asked else each for each in widths)
+        return tap_distance(with_dummies(varied, dummies), l, tie) <= limit
+
+    widest = widest_below(holds, DEVICES[kind]["w_min"], asked, others)
+    within = f"within {RULES[rule]:g} um of the taps of its guard ring"
+    shared = widths.count(asked)
+    subject = "its widest finger" if shared == 1 else f"its {shared} widest fingers"
+    if widest is not None and not others:
+        raise ParameterError(
+            f"w = {asked} um is above {widest} um, the widest finger of a row of {count} gates {l} um long "
+            f"whose diffusion lies {within} ({rule})"
+        )
+    if widest is not None:
+        raise ParameterError(
+            f"w = {asked} um is above {widest} um, the widest that {subject} can be, with the other fingers as given, "
+            f"in a row of {count} gates {l} um long whose diffusion lies {within} ({rule})"
+        )
+
+    # Name the longest row that the side walls reach, as no width of the widest fingers helps
+    length = round(row_length(gate_widths, l), 6)
+    tallest = max(gate_widths)
+    longest = largest(lambda each: length_reach(each, tallest, tie) <= limit, 0.0, length, GRID)
+    if longest is None:
+        raise ParameterError(
+            f"tie = {tie} um sets a guard ring so wide that its taps lie more than {RULES[rule]:g} um "
+            f"from the diffusion of any row ({rule})"
+        )
     raise ParameterError(
-        f"w = {max(gate_widths)} um is above {widest} um, the widest finger of a row of {count} gates {l} um long "
-        f"whose diffusion lies within {RULES[rule]:g} um of the taps of its guard ring ({rule})"
+        f"row length = {length} um is above {longest} um, the longest row whose diffusion lies {within} "
+        f"at any finger width ({rule}), and no narrower width of {subject} brings this row of {count} gates "
+        f"{l} um long within reach"
     )
 
 
@@ -224,8 +284,8 @@ def mos(kind, w, l, fingers, dummies=False, tie=0.0):
     else:
         widths = (w,) * (fingers if isinstance(fingers, int) and fingers > 0 else 1)
     check_parameters(kind, widths, l, fingers, dummies)
-    gate_widths = ((widths[0],) + widths + (widths[-1],)) if dummies else widths
-    check_reach(kind, gate_widths, l, tie)
+    check_reach(kind, widths, l, tie, dummies)
+    gate_widths = with_dummies(widths, dummies)
     key = (kind, widths, l, fingers, dummies, tie)
     if key in CACHE:
         return CACHE[key]

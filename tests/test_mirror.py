@@ -169,6 +169,27 @@ def test_matched_width_limit(kind, rule, ring_width, limit, past):
     print(error.value)
 
 
+# The limit holds for every unit whatever the row length, so unequal units are refused above it in either order
+@pytest.mark.parametrize(
+    "units, asked",
+    [
+        ({"r": [14.305], "o": [12.0]}, 14.305),
+        ({"r": [12.0], "o": [14.305]}, 14.305),
+        ({"r": [16.0, 14.31], "o": [2.0]}, 16.0),
+        ({"r": [2.0], "o": [14.31, 16.0]}, 16.0),
+    ],
+)
+def test_unequal_units_refused_above_the_limit(units, asked):
+    with pytest.raises(ParameterError) as error:
+        draw("nfet", units, 20.2, name="test_lu_unequal")
+    print(error.value)
+    assert str(error.value).startswith(f"w = {asked} um is above 14.3 um, beyond which the strap side")
+
+    # Draw the same groups with every unit past the limit brought down to it
+    bounded = {group: [min(width, 14.3) for width in widths] for group, widths in units.items()}
+    draw("nfet", bounded, 20.2, name="test_lu_unequal")
+
+
 def test_short_rows_reached_from_the_sides():
     _, record = draw("nfet", {"r": [20.0], "o": [20.0]}, 0.5, name="test_lu_short")
     print(f"20 um fingers in rows {record.rows[0].device.diff.width:.3f} um long drawn")

@@ -21,6 +21,7 @@ ROWS = [
     ("pfet", 5.005, 20.2, 1, False, 0.6),
     ("nfet", 28.07, 5.0, 6, True, 0.6),
     ("pfet", 100.0, 1.005, 2, False, 0.6),
+    ("nfet", [1.815, 8.47, 3.415, 4.51, 0.495, 1.78, 4.855, 28.07, 0.88, 6.34], 2.065, 10, True, 0.6),
 ]
 
 # Rings stand this far apart, beyond the spacing of two thick-oxide wells

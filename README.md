@@ -126,7 +126,7 @@ Every primitive takes lengths in um on the 5 nm drawing grid, and draws every co
 |---|---|---|---|
 | `mos` | `kind` | `nfet`, `pfet` | `kind must be one of nfet, pfet, not 'nmos'` |
 | `mos` | `w` | 0.42 um to 100 um, one width or one per finger | `w = 0.4 um is below the thick-oxide minimum of 0.42 um for nfet` or `w = 100.005 um is above 100 um, the widest that the kit's models of pfet cover` |
-| `mos` | `w`, against the ring | every part of the row within 15 um of the taps of a ring 0.4 um from the diffusion | `w = 28.075 um is above 28.07 um, the widest finger of a row of 8 gates 5.0 um long whose diffusion lies within 15 um of the taps of its guard ring (LU.2)` |
+| `mos` | `w`, against the ring | every part of the row within 15 um of the taps of a ring 0.4 um from the diffusion; a row of unequal fingers is judged as tall as its widest finger, with its step regions in its length | `w = 28.075 um is above 28.07 um, the widest finger of a row of 8 gates 5.0 um long whose diffusion lies within 15 um of the taps of its guard ring (LU.2)`, or for unequal fingers `w = 39.095 um is above 28.07 um, the widest that its widest finger can be, with the other fingers as given, in a row of 12 gates 2.065 um long whose diffusion lies within 15 um of the taps of its guard ring (LU.2)` |
 | `mos` | `l` | 0.5 um to 20.2 um | `l = 20.205 um is above 20.2 um, the longest that the kit's models of nfet cover` |
 | `mos` | `fingers` | a whole number from 1, even with dummies | `fingers must be even with dummies, so that both row ends are sources, not 3` |
 | `guard_ring` | `width` | 0.29 um and wider | `width = 0.285 um is below 0.29 um, one licon with its tap enclosure (licon.1, licon.5c)` |
@@ -210,7 +210,7 @@ The sizes cells are not part of the converter. They are listed in signoff/vtc.to
 
 | Cell | Generator | Holds |
 |---|---|---|
-| mos_sizes | vtc/mos_sizes.py | 8 rows of both kinds: the narrowest finger (0.42 um) with one and two fingers, the shortest and longest gate, odd multiples of 5 nm (2.905 um x 1.005 um, 0.665 um x 0.505 um), fingers of two widths with dummies, the widest finger that its ring reaches in a row of eight gates (28.07 um), two 100 um fingers, and rings of 0.29 um to 1.055 um |
+| mos_sizes | vtc/mos_sizes.py | 9 rows of both kinds: the narrowest finger (0.42 um) with one and two fingers, the shortest and longest gate, odd multiples of 5 nm (2.905 um x 1.005 um, 0.665 um x 0.505 um), fingers of two widths with dummies, the widest finger that its ring reaches in a row of eight gates (28.07 um), two 100 um fingers, ten fingers of unequal widths with the widest at the 28.07 um that the ring reaches with the others as given, and rings of 0.29 um to 1.055 um |
 | pair_sizes | vtc/pair_sizes.py | 6 pairs in both patterns: the narrowest finger (1.39 um), an odd multiple of 5 nm, two and four units of two and four fingers, the longest gate, the widest cross-quad finger that its ring reaches (14.3 um) and a 100 um ABBA pair |
 | mirror_sizes | vtc/mirror_sizes.py | 8 mirrors of both kinds, with and without cascodes: 0.42 um and 14.3 um fingers, gates from 0.5 um to 20.2 um, cascodes of 0.42 um x 0.5 um, 0.6 um x 13.8 um and 28.06 um x 20.2 um, a ratioed unit, and reference groups that are not first or whose cascodes are wider than the matched rows |
 | array_sizes | vtc/array_sizes.py | 4 arrays: 2 um units with 3, 4 and 1 units on 3 rows, one 30 um unit, 2.005 um x 4.995 um units on one row, and 2.885 um x 2 um units with a downward key |
