@@ -3,7 +3,7 @@
 * IBIAS stands in for the chip bias generator as in the ramp bench. ICMP
 * feeds the diode of vtc_comparator, whose inputs are held apart, and IDLY
 * runs into a source at 1.5 V in place of the delay stage's held node.
-.param step=5n
+.param step=20n
 .csparam step={step}
 Vdd VDD 0 dc {vdd} pwl(0 0 2u {vdd})
 Ven enable 0 dc 1 pwl(0 0 2u 1)

@@ -90,10 +90,17 @@ With the ideal crossing detector HD2 falls by 11.7 dB, while ideal ramp
 currents gain 1.8 dB and ideal switches 0.8 dB. The comparator's delay does
 not vary over the record, so it must move the charge on B itself. The charge
 balance that makes the capacitance on B harmless holds only while every
-charge on B depends on the node voltages alone. A likely cause, not shown
-yet, is a comparator that has not settled when SB opens: it flips back when
-B is reset at the start of tracking, 16 ns before the sampling instant, and
-at ss its delay alone is 8.2 ns. At tt the ramp currents set HD2 (-72.8 dBc
+charge on B depends on the node voltages alone. The comparator flips back
+when B is reset at the start of tracking, 16 ns before the sampling instant,
+and at ss it has not settled by then. A probe run at ss, the chain deck with
+the comparator's tail, a and o1 read at each sampling instant (kept outside
+the repository), found the tail between 0.713 V and 0.761 V there, although
+B_P and B_N sit at their references at that instant in every conversion.
+Through the gate capacitance of the input pair, 48 mV on the tail moves a
+few fC on B, which is tens of ps of output time and the size of the HD2
+seen. The fix belongs to the comparator or to the phases (a comparator that
+settles faster after the reset, or a reset of B earlier in the period), and
+the row stays open until then. At tt the ramp currents set HD2 (-72.8 dBc
 against -81.8 dBc with ideal currents), and the largest spur is not a
 harmonic but the lowest bin, a slow wander of about 10 ps over the record
 that none of the ideal parts removes.

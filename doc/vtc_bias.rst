@@ -72,28 +72,28 @@ generator, the comparator's inputs are held at 1.4 V and 1.6 V, and IDLY
 runs into a source at 1.5 V in place of the delay stage's held node. The
 bench ramps the supply and IBIAS up from zero together over 2 us, and again
 with IBIAS 20 us after the supply, and reads the currents at the end of each
-run.
+run. Its largest time step is 20 ns (doc/time_steps.rst).
 
 From ``signoff sim signoff/vtc.toml bias`` on the extracted cells:
 
 =================  ========  ========  ========  ========  ===============
 Figure             tt        ss        ff        ss_cold   Row
 =================  ========  ========  ========  ========  ===============
-icmp_ua            10.15     10.11     10.20     10.08     9.5 to 10.5 uA
-idly_ua            10.07     10.03     10.12     10.00     9.5 to 10.5 uA
-late_icmp_ua       10.17     10.11     10.20     10.03     9.5 to 10.5 uA
+icmp_ua            10.15     10.12     10.20     10.08     9.5 to 10.5 uA
+idly_ua            10.07     10.03     10.12     10.01     9.5 to 10.5 uA
+late_icmp_ua       10.14     10.11     10.19     10.04     9.5 to 10.5 uA
 late_idly_ua       10.07     10.03     10.12     10.00     9.5 to 10.5 uA
 ibout_v            1.93      1.64      2.21      1.52      V
-settle_us          5.98      7.27      5.01      20.87     us
-peak_ibout_ua      62.6      47.5      90.5      79.7      uA
-peak_icmp_ua       14.8      10.1      25.4      10.1      uA
-peak_idly_ua       61.6      46.7      89.2      78.6      uA
+settle_us          5.93      7.23      5.01      20.61     us
+peak_ibout_ua      62.4      47.5      89.4      79.4      uA
+peak_icmp_ua       14.8      10.1      25.3      10.1      uA
+peak_idly_ua       61.7      46.7      88.8      78.0      uA
 =================  ========  ========  ========  ========  ===============
 
-At power-up IBOUT overshoots to between 4.8 and 9 times its final current
+At power-up IBOUT overshoots to between 4.7 and 8.9 times its final current
 for a fraction of a microsecond, and IDLY follows it, while the filter holds
 ICMP to at most 2.5 times its current. Every current is within 1 % of its
-final value from settle_us on. At ss_cold this takes 20.9 us, set by the
+final value from settle_us on. At ss_cold this takes 20.6 us, set by the
 filter device's small overdrive, and the late-start figure is read 23 us
 after IBIAS arrives, so the converter must wait about 21 us after power-up
 at that corner before its comparator is biased.
