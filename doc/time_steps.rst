@@ -328,7 +328,9 @@ ff       20 ns   10.203   10.122   10.189        10.118        30.6
 =======  ======  =======  =======  ============  ============  =====
 
 At 20 ns every judged current lies within 0.014 uA of its value at 5 ns,
-against rows 0.5 uA wide, so the bench runs at 20 ns.
+against rows 0.5 uA wide, so the bench runs at 20 ns. The peak figures,
+which no row judges, are read at the bench's time points and can miss an
+overshoot shorter than the step. Their tests run the deck at 2 ns.
 
 CPU time at each corner
 -----------------------

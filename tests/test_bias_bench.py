@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from bench_runner import run_bench as run_deck, spec_row
+from bench_runner import run_bench as run_deck, run_deck as run_text, spec_row
 from cases.bias_bench_cases import COMPARATOR, bias, ramp
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +25,17 @@ def run_bench(tmp_path, ramp_cell=None, bias_cell=None, comparator_cell=COMPARAT
     ramp_cell = ramp() if ramp_cell is None else ramp_cell
     bias_cell = bias() if bias_cell is None else bias_cell
     return run_deck(tmp_path, BENCH, ramp_cell + bias_cell + comparator_cell, vdd)
+
+
+def run_fine(tmp_path, ramp_cell=None, bias_cell=None, step="2n", vdd=3.3):
+    """Run the bench at a finer step, for stand-ins whose spikes are shorter than the bench's own step."""
+    title, body = BENCH.read_text().split("\n", 1)
+    body, count = re.subn(r"(?m)^\.param step=\S+$", f".param step={step}", body)
+    assert count == 1, "bias.sp has no single step parameter"
+    ramp_cell = ramp() if ramp_cell is None else ramp_cell
+    bias_cell = bias() if bias_cell is None else bias_cell
+    cells = ramp_cell + bias_cell + COMPARATOR
+    return run_text(tmp_path, BENCH.name, f"{title}\n.param vdd={vdd}\n{cells}\n{body}")
 
 
 def passes(name, value):
@@ -125,7 +136,7 @@ def test_peaks_of_unequal_overshoots_in_either_order(tmp_path, icmp_overshoot, i
 @pytest.mark.parametrize("spike_end, peak", [(90e-9, 10), (110e-9, 100)], ids=["inside", "past"])
 def test_spike_of_the_bias_outputs_near_100ns(tmp_path, spike_end, peak):
     # Until 110 ns the supply is below the IBIAS ceiling, so IBOUT carries nothing
-    _, figures = run_bench(tmp_path, bias_cell=bias(spike=100e-6, spike_end=spike_end))
+    _, figures = run_fine(tmp_path, bias_cell=bias(spike=100e-6, spike_end=spike_end))
     assert figures["peak_icmp_ua"] == pytest.approx(peak, rel=1e-3)
     assert figures["peak_idly_ua"] == pytest.approx(peak, rel=1e-3)
     assert figures["peak_ibout_ua"] == pytest.approx(10, rel=1e-3)
@@ -133,7 +144,7 @@ def test_spike_of_the_bias_outputs_near_100ns(tmp_path, spike_end, peak):
 
 @pytest.mark.parametrize("spike_end, peak", [(90e-9, 10), (110e-9, 100)], ids=["inside", "past"])
 def test_spike_of_ibout_near_100ns(tmp_path, spike_end, peak):
-    _, figures = run_bench(tmp_path, ramp_cell=ramp(spike=100e-6, spike_end=spike_end))
+    _, figures = run_fine(tmp_path, ramp_cell=ramp(spike=100e-6, spike_end=spike_end))
     assert figures["peak_ibout_ua"] == pytest.approx(peak, rel=1e-3)
     assert figures["peak_icmp_ua"] == pytest.approx(peak, rel=1e-3)
 
