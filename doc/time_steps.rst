@@ -314,12 +314,14 @@ bias
 The bias bench runs two power-ups of 40 us and 45 us on the extracted
 vtc_ramp, vtc_bias and vtc_comparator, and reads the currents at the end of
 each. At the ramp bench's 5 ns it took about 150 s a corner in a sign-off
-run. At ss_cold and ff (``signoff sim signoff/vtc.toml bias --corner CORNER
---at step=STEP``):
+run. At tt, ss_cold and ff (``signoff sim signoff/vtc.toml bias --corner
+CORNER --at step=STEP``):
 
 =======  ======  =======  =======  ============  ============  =====
 Corner   Step    icmp_ua  idly_ua  late_icmp_ua  late_idly_ua  CPU s
 =======  ======  =======  =======  ============  ============  =====
+tt       5 ns    10.150   10.070   10.166        10.070
+tt       20 ns   10.154   10.071   10.144        10.067
 ss_cold  5 ns    10.079   10.004   10.027        10.004        97.9
 ss_cold  10 ns   10.086   10.006   10.040        10.001        52.9
 ss_cold  20 ns   10.075   10.008   10.036        10.002        29.0
@@ -327,7 +329,7 @@ ff       5 ns    10.202   10.119   10.203        10.119
 ff       20 ns   10.203   10.122   10.189        10.118        30.6
 =======  ======  =======  =======  ============  ============  =====
 
-At 20 ns every judged current lies within 0.014 uA of its value at 5 ns,
+At 20 ns every judged current lies within 0.022 uA of its value at 5 ns,
 against rows 0.5 uA wide, so the bench runs at 20 ns. The peak figures,
 which no row judges, are read at the bench's time points and can miss an
 overshoot shorter than the step. Their tests run the deck at 2 ns.
