@@ -45,6 +45,10 @@ switch_stress_v                    3.49 V      3.50 V      4.21 V      5.5 V
 switch_input_ron                   199.5 ohm   224.3 ohm   118.4 ohm   250 ohm
 switch_reference_ron               295.0 ohm   336.2 ohm   168.2 ohm   350 ohm
 residual_p_mv, residual_n_mv       8.5, 6.7    9.6, 7.8    6.2, 5.9
+bias icmp_ua, idly_ua              10.15,      10.11,      10.20,      9.5 to
+                                   10.04       10.02       10.13       10.5 uA
+bias late_icmp_ua, late_idly_ua    10.14,      10.12,      10.19,      9.5 to
+                                   10.04       10.02       10.13       10.5 uA
 =================================  ==========  ==========  ==========  ==========
 
 Every cell works at every crossing, and STOP comes at every start. The
@@ -52,7 +56,8 @@ switch_ron and track rows were added with vtc_switch. They come from the
 target's command, ``signoff sim signoff/crossings.toml BENCH --corner CORNER
 --samples 0``, run for those two benches alone, and the other rows are those
 of the earlier run on the same cells. Every switch row holds at every
-crossing. The B switch measures the same 336.2 ohm at ss_low_rc as at ss, so
+crossing. The bias rows were added with vtc_bias and come from the same
+command for the bias bench, and hold at every crossing too. The B switch measures the same 336.2 ohm at ss_low_rc as at ss, so
 the corner's resistance setting did not change the extracted wire resistance
 in these runs. The delay
 spread at ff_high_rc misses its row by 0.6 ps. Its five delays are 5.7170,
