@@ -16,13 +16,16 @@ from vtc.comparator import (
     RING_WIDTH,
     TIE,
     Block,
+    channel_clear,
+    channel_columns,
     cover,
-    crowded,
+    gate_pin,
     plain_mirror,
+    region_pins,
     side,
     span,
+    supply_pin,
 )
-from vtc.ramp import check_channel
 from vtc.switch import CAP_GAP, LEAD_REACH
 
 NAME = "vtc_bias"
@@ -110,26 +113,17 @@ def device(name, spec, nets, supply=None, tap=False):
         via_stack(cell, wall_x, gate_y, "met1", "met2")
         horizontal(cell, "met2", strap_x - VIA1_REACH, wall_x + VIA1_REACH, gate_y)
     else:
-        gate_x = snap(strap.x0 - GATE_REACH)
-        rect(cell, "met1", Box(gate_x - 0.2, strap.y0, strap.x0, strap.y1))
-        via_stack(cell, gate_x, gate_y, "met1", "met3")
-        pins[nets["gate"]] = [vertical(cell, "met3", gate_x, gate_y - 0.2, edge)]
+        pins[nets["gate"]] = [gate_pin(cell, strap, edge)]
 
     # Take each region up from its strip
     regions = [(region, nets["drain"]) for region in record.drains]
     if "source" in nets:
         regions += [(region, nets["source"]) for region in record.sources]
-    for region, net in regions:
-        y = snap(region.strip.center[1])
-        via_stack(cell, region.x, y, "met1", "met3")
-        pins.setdefault(net, []).append(vertical(cell, "met3", region.x, y - 0.2, edge))
+    region_pins(cell, regions, edge, pins)
 
     # Take the supply up from the ring's corner
     if supply:
-        corner_x = snap(box.x0 - RING_WIDTH / 2)
-        corner_y = snap(box.y1 + RING_WIDTH / 2)
-        via_stack(cell, corner_x, corner_y, "met1", "met3")
-        pins[supply] = [vertical(cell, "met3", corner_x, corner_y - 0.2, edge)]
+        pins[supply] = [supply_pin(cell, box, edge)]
     return Block(cell, box, pins, edge)
 
 
@@ -157,17 +151,8 @@ def row(name, blocks):
 
 def arrange(lower_pins, lower_rings, upper_pins, upper_rings, track_y, flip):
     """Cost, capacitor lead and columns of one shift of the upper side, or None where columns collide."""
-    columns = []
-    for pins, upward in ((lower_pins, True), (placed(upper_pins, flip), False)):
-        for net, boxes in pins.items():
-            for box in boxes:
-                low, high = (box.y1, track_y[net]) if upward else (track_y[net], box.y0)
-                columns.append((net, snap(box.center[0]), low, high))
-    try:
-        check_channel(columns)
-    except ValueError:
-        return None
-    if crowded(columns):
+    columns = channel_columns(lower_pins, placed(upper_pins, flip), track_y)
+    if not channel_clear(columns):
         return None
 
     # Measure pgc from the capacitor's lead, which lies left of every ring

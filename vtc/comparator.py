@@ -64,6 +64,42 @@ class Block:
     edge: float
 
 
+def gate_pin(cell, strap, edge):
+    """Take a gate out left of its strap and up on met3 to the edge."""
+    gate_x = snap(strap.x0 - GATE_REACH)
+    gate_y = snap(strap.center[1])
+    rect(cell, "met1", Box(gate_x - 0.2, strap.y0, strap.x0, strap.y1))
+    via_stack(cell, gate_x, gate_y, "met1", "met3")
+    return vertical(cell, "met3", gate_x, gate_y - 0.2, edge)
+
+
+def region_pins(cell, regions, edge, pins):
+    """Take each (region, net) up from the middle of its strip on met3 to the edge."""
+    for region, net in regions:
+        y = snap(region.strip.center[1])
+        via_stack(cell, region.x, y, "met1", "met3")
+        pins.setdefault(net, []).append(vertical(cell, "met3", region.x, y - 0.2, edge))
+
+
+def supply_pin(cell, box, edge):
+    """Take a ring's supply up from its top left corner on met3 to the edge."""
+    corner_x = snap(box.x0 - RING_WIDTH / 2)
+    corner_y = snap(box.y1 + RING_WIDTH / 2)
+    via_stack(cell, corner_x, corner_y, "met1", "met3")
+    return vertical(cell, "met3", corner_x, corner_y - 0.2, edge)
+
+
+def channel_columns(lower_pins, upper_pins, track_y):
+    """Extent of every met3 column, the lower side's up to its track and the upper side's down to it."""
+    columns = []
+    for pins, upward in ((lower_pins, True), (upper_pins, False)):
+        for net, boxes in pins.items():
+            for box in boxes:
+                low, high = (box.y1, track_y[net]) if upward else (track_y[net], box.y0)
+                columns.append((net, snap(box.center[0]), low, high))
+    return columns
+
+
 def devices(name, specs):
     """Single devices side by side in one guard ring, with gate and drain pins at the top edge."""
     cell = gdstk.Cell(name)
@@ -87,16 +123,8 @@ def devices(name, specs):
     # Take each gate out left of its strap and each drain from its strip
     pins = {}
     for device, gate, drain in placed_devices:
-        strap = device.strap
-        gate_x = snap(strap.x0 - GATE_REACH)
-        gate_y = snap(strap.center[1])
-        rect(cell, "met1", Box(gate_x - 0.2, strap.y0, strap.x0, strap.y1))
-        via_stack(cell, gate_x, gate_y, "met1", "met3")
-        pins.setdefault(gate, []).append(vertical(cell, "met3", gate_x, gate_y - 0.2, edge))
-        for region in device.drains:
-            drain_y = snap(region.strip.center[1])
-            via_stack(cell, region.x, drain_y, "met1", "met3")
-            pins.setdefault(drain, []).append(vertical(cell, "met3", region.x, drain_y - 0.2, edge))
+        pins.setdefault(gate, []).append(gate_pin(cell, device.strap, edge))
+        region_pins(cell, [(region, drain) for region in device.drains], edge, pins)
     return Block(cell, box, pins, edge)
 
 
@@ -148,6 +176,15 @@ def crowded(columns):
     return False
 
 
+def channel_clear(columns):
+    """Whether the columns keep the met3 rules and land their vias on their tracks."""
+    try:
+        check_channel(columns)
+    except ValueError:
+        return False
+    return not crowded(columns)
+
+
 def span(columns, net):
     xs = [x for name, x, _, _ in columns if name == net]
     return max(xs) - min(xs)
@@ -190,17 +227,8 @@ def build():
     best = None
     for shift in range(-1000, 1001):
         flip = Placement(snap(0.1 * shift), ceiling + p_edge, True)
-        columns = []
-        for pins, upward in ((n_pins, True), (placed(p_pins, flip), False)):
-            for net, boxes in pins.items():
-                for box in boxes:
-                    low, high = (box.y1, track_y[net]) if upward else (track_y[net], box.y0)
-                    columns.append((net, snap(box.center[0]), low, high))
-        try:
-            check_channel(columns)
-        except ValueError:
-            continue
-        if crowded(columns):
+        columns = channel_columns(n_pins, placed(p_pins, flip), track_y)
+        if not channel_clear(columns):
             continue
         length = sum(span(columns, net) for net in FAST_NETS)
         if best is None or length < best[0] - 1e-6:

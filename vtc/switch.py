@@ -12,8 +12,19 @@ from fogmatch.ring import DEVICE_GAP, guard_ring, walls
 from fogmatch.route import VIA2_INSET, horizontal, label, vertical, via_band, via_stack
 from fogmatch.shapes import Box, Placement, placed, rect
 from fogmatch.tech import RULES, snap
-from vtc.comparator import DEVICE_SPACING, GATE_REACH, RING_GAP, RING_WIDTH, TIE, Block, cover, crowded
-from vtc.ramp import check_channel
+from vtc.comparator import (
+    DEVICE_SPACING,
+    GATE_REACH,
+    RING_GAP,
+    RING_WIDTH,
+    TIE,
+    Block,
+    channel_clear,
+    cover,
+    gate_pin,
+    region_pins,
+    supply_pin,
+)
 
 NAME = "vtc_switch"
 L = 0.5
@@ -166,29 +177,19 @@ def devices(name, kind, specs, supply=None, gaps=None):
     # Take each gate out left of its strap and each region from its strip
     pins = {}
     for device, spec in placed_devices:
-        strap = device.strap
-        gate_x = snap(strap.x0 - GATE_REACH)
-        gate_y = snap(strap.center[1])
-        rect(cell, "met1", Box(gate_x - 0.2, strap.y0, strap.x0, strap.y1))
-        via_stack(cell, gate_x, gate_y, "met1", "met3")
-        pins.setdefault(spec.gate, []).append(vertical(cell, "met3", gate_x, gate_y - 0.2, edge))
+        pins.setdefault(spec.gate, []).append(gate_pin(cell, device.strap, edge))
         regions = [(region, spec.drain) for region in device.drains]
         if spec.source is not None:
             regions += [(region, spec.source) for region in device.sources]
+        if not spec.wide:
+            region_pins(cell, regions, edge, pins)
+            continue
         for region, net in regions:
-            if spec.wide:
-                pins.setdefault(net, []).append(wide_column(cell, region.strip, edge))
-                continue
-            y = snap(region.strip.center[1])
-            via_stack(cell, region.x, y, "met1", "met3")
-            pins.setdefault(net, []).append(vertical(cell, "met3", region.x, y - 0.2, edge))
+            pins.setdefault(net, []).append(wide_column(cell, region.strip, edge))
 
     # Take the supply up from the ring's corner
     if supply:
-        corner_x = snap(box.x0 - RING_WIDTH / 2)
-        corner_y = snap(box.y1 + RING_WIDTH / 2)
-        via_stack(cell, corner_x, corner_y, "met1", "met3")
-        pins[supply] = [vertical(cell, "met3", corner_x, corner_y - 0.2, edge)]
+        pins[supply] = [supply_pin(cell, box, edge)]
     return Block(cell, box, pins, edge)
 
 
@@ -307,11 +308,7 @@ def arrange(n_pins, n_edge, blocks, vdd_pins):
         for net, boxes in placed(block.pins, flips[name]).items():
             flipped.setdefault(net, []).extend(boxes)
     columns = channel_columns(n_pins, flipped, tracks)
-    try:
-        check_channel(columns)
-    except ValueError:
-        return None
-    if crowded(columns):
+    if not channel_clear(columns):
         return None
     cost = sum(weight * span(columns, net) for net, weight in WEIGHTS.items())
     cost += sum(span(columns, net) for net in CHANNEL if net not in WEIGHTS)
