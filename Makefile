@@ -62,7 +62,7 @@ test: .venv/.installed layouts
 
 # Run each cell's shortest bench once at the crossings beyond the locked corners
 CROSSINGS := ff_hot_low ss_low_rc ff_high_rc
-CROSSING_BENCHES := ramp slope offset delay switch_ron track
+CROSSING_BENCHES := ramp slope offset delay switch_ron track steer
 
 # Run them all before failing, so that one missed row hides no other
 crossings: netlists

@@ -8,9 +8,11 @@
 Vdd VDD 0 dc {vdd} pwl(0 0 2u {vdd})
 Ven enable 0 dc 1 pwl(0 0 2u 1)
 Bib VDD ibias I = 10u*v(enable)*max(0, min(1, (v(VDD) - 0.3 - v(ibias))/0.05))
-Vp outp 0 1.1
-Vn outn 0 1.9
-X1 VDD 0 ibias outp outn ibout_r vtc_ramp
+Vp bp 0 1.1
+Vn bn 0 1.9
+Vstart start 0 dc {vdd} pwl(0 0 2u {vdd})
+Vdump dump 0 1.65
+X1 VDD 0 ibias bp bn ibout_r start dump vtc_ramp
 Vibout ibout ibout_r 0
 X2 VDD 0 ibout icmp_b idly vtc_bias
 Vicmp icmp_b icmp 0

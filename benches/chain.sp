@@ -1,12 +1,9 @@
 * vtc_switch, vtc_hold, vtc_ramp and vtc_comparator converting a coherent record
 
-* Stand-ins, until the cells that replace them are built:
-* - the phases SB, ST, SC and START are pulse sources (vtc_phases)
-* - ideal switches steer OUTP and OUTN onto B_P and B_N from START until
-*   STOP, and into held dump nodes otherwise (the steering switches)
-* - IBIAS and ICMP are ideal 10 uA sources, and IBOUT is held where the
-*   bias cell's diode sits (vtc_bias)
-* The input, VREFP, VREFN and VCM are ideal, as they come from outside.
+* Stand-ins, until vtc_phases is built: the phases SB, ST and SC are pulse
+* sources, START is the window pulse gated by STOP, and IDLY runs into a
+* source where the delay stage's held node sits. The input, VREFP, VREFN,
+* VCM and IBIAS are ideal, as they come from outside.
 .param conversions=32 cycles=15 fclk=10meg step=0.1n
 .param fin={cycles/conversions*fclk}
 .csparam conversions={conversions}
@@ -33,27 +30,19 @@ Vstart start 0 pulse(0 {vdd} 56.9n 0.2n 0.2n 75.8n 100n)
 
 * bias
 Ib VDD ibias 10u
-Vb ibout 0 {vdd-1.5}
-Icmp VDD icmp 10u
+Vdly idly 0 1.5
 
 Xp VDD vss inp tp bp vrefp vcm sb st sc vtc_switch
 Xn VDD vss inn tn bn vrefn vcm sb st sc vtc_switch
 Xh bp tp bn tn vss vtc_hold
-Xr VDD vss ibias outp outn ibout vtc_ramp
+Xr VDD vss ibias bp bn ibout steer vcm vtc_ramp
+Xb VDD vss ibout icmp idly vtc_bias
 Xc VDD vss icmp bp bn stop vtc_comparator
 Cstop stop 0 20f
 Emid mid 0 VDD 0 0.5
 
-* steering, onto B from START until STOP rises and into the dumps otherwise
-Bon on 0 V = v(start)/{vdd}*(0.5 - 0.5*tanh((v(stop) - {vdd}/2)/0.05))
-Boff off 0 V = 1 - v(on)
-Vdp dumpp 0 1.1
-Vdn dumpn 0 1.9
-Sp outp bp on 0 steer
-Sn bn outn on 0 steer
-Sdp outp dumpp off 0 steer
-Sdn dumpn outn off 0 steer
-.model steer sw vt=0.5 vh=0.05 ron=10 roff=1e12
+* steer onto B from START until STOP rises, and into the dumps otherwise
+Bsteer steer 0 V = v(start)*(0.5 - 0.5*tanh((v(stop) - {vdd}/2)/0.05))
 
 .control
 let period = 100n

@@ -21,16 +21,16 @@ Scm T VCM SC VSS ideal_closed
 .ends
 """),
     "ramp": (("Xr",), "vtc_ramp", """\
-* ideal ramp currents, 50 uA out of OUTP and into OUTN; IBIAS and IBOUT
-* are given somewhere to go, and 1 Gohm keeps OUTP and OUTN from floating
-* while the steering switches change over
-.subckt ideal_ramp VDD VSS IBIAS OUTP OUTN IBOUT
-Isource VDD OUTP 50u
-Isink OUTN VSS 50u
+* ideal ramp currents, 50 uA out onto BP and into BN while START is high and
+* into DUMP otherwise; IBIAS and IBOUT are given somewhere to go
+.subckt ideal_ramp VDD VSS IBIAS BP BN IBOUT START DUMP
+Bon on VSS V = 0.5 + 0.5*tanh((v(START, VSS) - v(VDD, VSS)/2)/0.05)
+Bsource VDD BP I = 50u*v(on, VSS)
+Bsink BN VSS I = 50u*v(on, VSS)
+Bdump VDD DUMP I = 50u*(1 - v(on, VSS))
+Bdrain DUMP VSS I = 50u*(1 - v(on, VSS))
 Vreference IBIAS VSS 1
 Iout IBOUT VSS 10u
-Rsource OUTP VSS 1g
-Rsink OUTN VSS 1g
 .ends
 """),
     "comparator": (("Xc",), "vtc_comparator", """\

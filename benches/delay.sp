@@ -1,14 +1,17 @@
 * vtc_comparator delay on the ramps of vtc_ramp and vtc_hold
 
-* IBIAS and ICMP are ideal 10 uA sources, ICMP standing in for vtc_bias,
-* and IBOUT is held where the bias cell diode sits. The comparator has a
-* supply of its own so that its current can be read.
+* IBIAS is an ideal 10 uA source from outside the block. ICMP comes from
+* vtc_bias on IBOUT, through a zero-volt source so that the comparator's
+* current can be read with its own supply, and IDLY runs into a source
+* where the delay stage's held node sits. DUMP sits at VCM.
 Vdd VDD 0 {vdd}
 Vcmp vddc 0 {vdd}
 Ib VDD ibias 10u
-Vb ibout 0 {vdd-1.5}
-Icmp vddc icmp 10u
-X1 VDD 0 ibias bp bn ibout vtc_ramp
+Vdump dump 0 1.65
+X1 VDD 0 ibias bp bn ibout start dump vtc_ramp
+X4 VDD 0 ibout icmp_b idly vtc_bias
+Vicmp icmp_b icmp 0
+Vdly idly 0 1.5
 X2 bp tp bn tn 0 vtc_hold
 X3 vddc 0 icmp bp bn stop vtc_comparator
 Cstop stop 0 20f
@@ -16,14 +19,15 @@ Ehalf half 0 VDD 0 0.5
 .param step=20p
 .csparam step={step}
 
-* T is at VCM, and the switches hold B at the start of a conversion until
-* 10 ns, standing in for the steering switches of the whole converter
+* T is at VCM, ideal switches hold B at the start of a conversion until
+* 5 ns, and START rises at 10 ns and stays high
 .param start=0.4
 Vtp tp 0 1.65
 Vtn tn 0 1.65
 Vsp sp 0 '1.5 - start/2'
 Vsn sn 0 '1.5 + start/2'
-Vhold hold 0 pwl(0 1 10n 1 10.1n 0)
+Vhold hold 0 pwl(0 1 5n 1 5.1n 0)
+Vstart start 0 pwl(0 0 9.9n 0 10.1n {vdd})
 Sp bp sp hold 0 holdswitch
 Sn bn sn hold 0 holdswitch
 .model holdswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
@@ -45,7 +49,8 @@ foreach start $starts
   meas tran stop_time when v(stop)=v(half) rise=1
   let delays[index] = stop_time - crossing
   meas tran supply avg i(vcmp) from=0 to=100n
-  let currents[index] = -supply
+  meas tran bias avg i(vicmp) from=0 to=100n
+  let currents[index] = bias - supply
   let index = index + 1
 end
 

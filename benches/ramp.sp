@@ -2,14 +2,25 @@
 
 * IBIAS stands in for the chip bias generator: 10 uA scaled by the enable
 * node, fading to nothing within 50 mV of a ceiling at VDD - 0.3 V, as a
-* p-channel mirror output would. IBOUT is held where the bias cell diode sits.
+* p-channel mirror output would. START is held high, so the currents are
+* steered onto B_P and B_N, and DUMP sits at VCM. IBOUT runs into vtc_bias
+* through a source that the compliance sweep moves, and vtc_bias has a
+* supply of its own so that VDD carries the ramp's current alone. ICMP and
+* IDLY run into sources where the comparator's diode and the delay
+* stage's held node sit.
 Vdd VDD 0 dc {vdd} pwl(0 0 2u {vdd})
+Vddb vddb 0 dc {vdd} pwl(0 0 2u {vdd})
 Ven enable 0 dc 1 pwl(0 0 2u 1)
 Bib VDD ibias I = 10u*v(enable)*max(0, min(1, (v(VDD) - 0.3 - v(ibias))/0.05))
-Vp outp 0 1.1
-Vn outn 0 1.9
-Vb ibout 0 dc {vdd-1.5} pwl(0 0 2u {vdd-1.5})
-X1 VDD 0 ibias outp outn ibout vtc_ramp
+Vp bp 0 1.1
+Vn bn 0 1.9
+Vstart start 0 dc {vdd} pwl(0 0 2u {vdd})
+Vdump dump 0 1.65
+X1 VDD 0 ibias bp bn ibout_r start dump vtc_ramp
+Vb ibout ibout_r 0
+X2 vddb 0 ibout icmp idly vtc_bias
+Vcmp icmp 0 1.2
+Vdly idly 0 1.5
 
 * Keep the step at 5 ns or less, because at 10 ns the output currents ring
 * from one point to the next and the last point reads up to 0.15 uA low.
@@ -22,16 +33,12 @@ X1 VDD 0 ibias outp outn ibout vtc_ramp
 op
 let source_ua = i(vp)*1e6
 let sink_ua = -i(vn)*1e6
-let bias_ua = -i(vb)*1e6
+let bias_ua = i(vb)*1e6
 let mismatch_pct = 200*(source_ua - sink_ua)/(source_ua + sink_ua)
 let supply_ua = -i(vdd)*1e6
 print source_ua sink_ua bias_ua mismatch_pct supply_ua
 
-* keep the top of the IBOUT sweep in a variable, because a control line does not expand {vdd}
-let ibout_top = v(VDD) - 1.0
-set ibout_top = "$&ibout_top"
-
-* sweep OUTP over the swing of B_P and keep the smallest chord resistance
+* sweep B_P over its swing and keep the smallest chord resistance
 dc vp 0.3 1.8 0.05
 let current = i(vp)
 let index = 0
@@ -46,7 +53,7 @@ end
 let rout_source_mohm = smallest/1e6
 print rout_source_mohm
 
-* sweep OUTN over the swing of B_N
+* sweep B_N over its swing
 dc vn 1.2 2.7 0.05
 let current = -i(vn)
 let index = 0
@@ -61,11 +68,15 @@ end
 let rout_sink_mohm = smallest/1e6
 print rout_sink_mohm
 
-* sweep IBOUT over the range that the bias cell diode can take
-dc vb 0.9 $ibout_top 0.05
-let bias_low_ua = vecmin(-i(vb))*1e6
-let bias_high_ua = vecmax(-i(vb))*1e6
-print bias_low_ua bias_high_ua
+* lower IBOUT below the bias cell's diode with the series source, and read
+* the current while IBOUT is within 0.9 V to VDD - 1 V
+dc vb 0 2.5 0.05
+let inside = (v(ibout_r) ge 0.9 - 1e-6) * (v(ibout_r) le v(VDD) - 1.0 + 1e-6)
+let bias_low_ua = vecmin(i(vb)*inside + (1 - inside))*1e6
+let bias_high_ua = vecmax(i(vb)*inside)*1e6
+let ibout_low_v = vecmin(v(ibout_r)*inside + 10*(1 - inside))
+let ibout_high_v = vecmax(v(ibout_r)*inside)
+print bias_low_ua bias_high_ua ibout_low_v ibout_high_v
 
 * ramp the supply and IBIAS up together from zero, so the loop must start by itself
 tran $&step 40u 0 $&step uic

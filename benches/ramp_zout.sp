@@ -1,12 +1,17 @@
 * vtc_ramp small-signal output impedance at three points of each swing
 
-* IBIAS comes from an ideal 10 uA source standing in for the chip bias generator
+* IBIAS comes from an ideal 10 uA source standing in for the chip bias
+* generator. START is high, DUMP sits at VCM and IBOUT runs into vtc_bias.
 Vdd VDD 0 {vdd}
 Ib VDD ibias 10u
-Vp outp 0 dc 0.325 ac 1
-Vn outn 0 dc 1.225 ac 1
-Vb ibout 0 {vdd-1.5}
-X1 VDD 0 ibias outp outn ibout vtc_ramp
+Vp bp 0 dc 0.325 ac 1
+Vn bn 0 dc 1.225 ac 1
+Vstart start 0 {vdd}
+Vdump dump 0 1.65
+X1 VDD 0 ibias bp bn ibout start dump vtc_ramp
+X2 VDD 0 ibout icmp idly vtc_bias
+Vcmp icmp 0 1.2
+Vdly idly 0 1.5
 
 .control
 

@@ -1,12 +1,17 @@
 * vtc ramp slope of both halves under mismatch
 
-* IBIAS is an ideal 10 uA, so the currents carry the chain's own error only
+* IBIAS is an ideal 10 uA, so the currents carry the chain's own error only.
+* START is high and DUMP sits at VCM, and IBOUT runs into vtc_bias.
 Vdd VDD 0 {vdd}
 Ib VDD ibias 10u
-Vp outp 0 1.1
-Vn outn 0 1.9
-Vb ibout 0 {vdd-1.5}
-X1 VDD 0 ibias outp outn ibout vtc_ramp
+Vp rampp 0 1.1
+Vn rampn 0 1.9
+Vstart start 0 {vdd}
+Vdump dump 0 1.65
+X1 VDD 0 ibias rampp rampn ibout start dump vtc_ramp
+X3 VDD 0 ibout icmp idly vtc_bias
+Vcmp icmp 0 1.2
+Vdly idly 0 1.5
 
 * B_P and B_N swing in antiphase, as in a conversion, so a capacitance
 * between them loads each half twice. The T plates are held at the input

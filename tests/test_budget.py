@@ -30,7 +30,7 @@ def test_ktc_bound_of_the_thesis():
     # 10 bits on a 0.5 V half at 300 K (Voltage-to-Time Converter thesis, section 5.1.1)
     value = budget.ktc_capacitance(10, 0.5, 300)
     print(f"kT/C bound {value * 1e15:.1f} fF")
-    assert value == pytest.approx(208e-15, rel=0.01)
+    assert value == pytest.approx(208e-15, rel=0.01, abs=0)
 
 
 def test_settling_bound_of_the_thesis():
@@ -68,7 +68,7 @@ def test_hd2_at_the_row_floor():
 def test_jitter_against_hand_calculation():
     # 2 pi x 10 MHz x 1 ps = 6.283e-5, so 84.04 dB
     assert budget.jitter_snr(10e6, 1e-12) == pytest.approx(84.04, abs=0.01)
-    assert budget.jitter_for_snr(10e6, 84.04) == pytest.approx(1e-12, rel=1e-3)
+    assert budget.jitter_for_snr(10e6, 84.04) == pytest.approx(1e-12, rel=1e-3, abs=0)
 
 
 def test_ramp_noise_against_hand_calculation():
@@ -420,7 +420,7 @@ def test_wiring_summed_by_half(larger):
     wiring = budget.read_wiring(WIRED[larger])
     print(f"{WIRED[larger].name}: {wiring}")
     smaller = "n" if larger == "p" else "p"
-    assert wiring[larger] == pytest.approx(200e-15) and wiring[smaller] == pytest.approx(100e-15)
+    assert wiring[larger] == pytest.approx(200e-15, abs=0) and wiring[smaller] == pytest.approx(100e-15, abs=0)
 
 
 @pytest.mark.parametrize("larger", ["p", "n"])
@@ -446,7 +446,7 @@ def test_wiring_against_hand_calculation(inputs):
     fast = corner_named(spec, "ff")
     plan = Budget(spec, kit, mirrors, Design(wiring={"p": 200e-15, "n": 200e-15}))
     print(f"C_H at ff {plan.hold(fast) * 1e15:.1f} fF, wired {plan.wired_hold(fast, 'p') * 1e15:.1f} fF")
-    assert plan.hold(fast) == pytest.approx(1825e-15, rel=2e-3)
+    assert plan.hold(fast) == pytest.approx(1825e-15, rel=2e-3, abs=0)
     assert lines_of(spec, kit, mirrors, plan.design)["time range C_H x 1 V / I_R"].value == pytest.approx(
         40.5e-9, rel=2e-3)
 
@@ -851,10 +851,12 @@ def test_effective_overdrive_against_the_operating_point(tmp_path):
 .include {budget.SCHEMATIC}
 Vdd VDD 0 3.3
 Ib VDD ibias 10u
-Vp outp 0 1.1
-Vn outn 0 1.9
+Vp bp 0 1.1
+Vn bn 0 1.9
 Vb ibout 0 1.8
-X1 VDD 0 ibias outp outn ibout vtc_ramp
+Vstart start 0 3.3
+Vdump dump 0 1.65
+X1 VDD 0 ibias bp bn ibout start dump vtc_ramp
 .control
 op
 let n_overdrive = 2*@m.x1.xmnr1.msky130_fd_pr__nfet_g5v0d10v5[id]/@m.x1.xmnr1.msky130_fd_pr__nfet_g5v0d10v5[gm]
@@ -894,3 +896,155 @@ print gm_ratio current_ua
 
     # The mirror ratio leaves out the channel-length modulation of the tail and gain stage
     assert figures["current_ua"] == pytest.approx(comparator.current * 1e6, rel=0.03)
+
+
+# vtc_bias and the steered ramp
+
+def test_bias_ratios_from_the_schematic():
+    ratios = budget.read_bias()
+    print(ratios)
+    assert ratios == {"ICMP": pytest.approx(1.0), "IDLY": pytest.approx(1.0)}
+
+
+@pytest.mark.parametrize("old, new, ratio", [
+    ("XMC1 ICMP pgc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4",
+     "XMC1 ICMP pgc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4", ("ICMP", 1.25)),
+    ("XMD1 IBOUT IBOUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4",
+     "XMD1 IBOUT IBOUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2", ("IDLY", 0.8)),
+])
+def test_bias_ratio_follows_a_changed_device(tmp_path, old, new, ratio):
+    path = tmp_path / "vtc_bias.spice"
+    text = budget.BIAS.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    net, value = ratio
+    assert budget.read_bias(path)[net] == pytest.approx(value)
+
+
+def test_bias_without_an_output_fails(tmp_path):
+    path = tmp_path / "vtc_bias.spice"
+    lines = [line for line in budget.BIAS.read_text().splitlines() if not line.startswith("XMO")]
+    path.write_text("\n".join(lines))
+    with pytest.raises(BudgetError, match="IDLY"):
+        budget.read_bias(path)
+    assert budget.main(["--bias", str(path)]) == 2
+
+
+def test_missing_bias_schematic_fails(tmp_path):
+    with pytest.raises(BudgetError, match="missing|cannot"):
+        budget.read_bias(tmp_path / "absent.spice")
+
+
+def test_filter_capacitors_are_not_mirror_devices(inputs):
+    _, _, mirrors = inputs
+    assert ("nfet", "gp") in mirrors and ("pfet", "gna") in mirrors
+    assert not any(drain in ("IBIAS", "VDD", "VSS") and kind == "nfet" and drain == "VSS" for kind, drain in mirrors)
+
+
+def test_current_lines_take_the_steering_levels_and_idly(inputs):
+    lines = lines_of(*inputs)
+    assert lines["  p steering on level, gp"].value == pytest.approx(5e-6)
+    assert lines["  n steering on level, gn"].value == pytest.approx(2.5e-6)
+    assert lines["  delay stage source, IDLY"].value == pytest.approx(10e-6)
+
+
+def toml_rows():
+    spec = budget.read_spec()
+    return {name: row for name, row in spec.rows.items() if name.startswith("steer_")}
+
+
+def test_steer_rows_are_the_budget_bounds(inputs):
+    bounds = Budget(*inputs).steer_bounds()
+    rows = toml_rows()
+    assert sorted(rows) == sorted(bounds)
+    for name, (sense, value, unit) in bounds.items():
+        print(name, sense, value, unit, rows[name].get(sense))
+        assert rows[name]["unit"] == unit
+        assert rows[name][sense] == budget.written_bound(value, sense)
+
+
+def test_steer_allowance_against_hand_calculation(inputs):
+    # 60 dB leaves 1e-6 of the signal's power, the rout line at 8 Mohm and
+    # 50 uA gives (0.5 / (4 x 50 uA x 8 Mohm))^2 and the coupling line 1e-7
+    rout = (0.5 / (4 * 50e-6 * 8e6)) ** 2
+    expected = math.sqrt(1e-6 - rout - 1e-7) / 2
+    assert Budget(*inputs).steer_allowance() == pytest.approx(expected, rel=1e-9)
+    assert 20 * math.log10(expected) == pytest.approx(-66.98, abs=0.01)
+
+
+def test_step_bound_against_hand_calculation(inputs):
+    # 1 V x allowance x C_H / C_d, with the least C_H of the corners
+    plan = Budget(*inputs)
+    hold = min(plan.hold(corner) for corner in plan.spec.corners)
+    for half in ("p", "n"):
+        expected = 1.0 * plan.steer_allowance() * hold / plan.design.drain_capacitance[half] / 1e-3
+        assert plan.steer_bounds()[f"steer_step_curve_{half}"][1] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("larger", ["p", "n"])
+def test_larger_drain_capacitance_tightens_its_half_alone(inputs, larger):
+    plan = Budget(*inputs)
+    doubled = dict(plan.design.drain_capacitance)
+    doubled[larger] *= 2
+    changed = Budget(*inputs, dataclasses.replace(plan.design, drain_capacitance=doubled))
+    other = "n" if larger == "p" else "p"
+    assert changed.steer_bounds()[f"steer_step_curve_{larger}"][1] == \
+        pytest.approx(plan.steer_bounds()[f"steer_step_curve_{larger}"][1] / 2)
+    assert changed.steer_bounds()[f"steer_step_curve_{other}"] == plan.steer_bounds()[f"steer_step_curve_{other}"]
+
+
+def test_no_room_under_the_sfdr_row_fails(inputs):
+    plan = Budget(*inputs, dataclasses.replace(Design(), coupling_hd2=-59.0))
+    with pytest.raises(BudgetError, match="no room"):
+        plan.steer_bounds()
+
+
+@pytest.mark.parametrize("value, sense, written", [
+    (-66.98, "max", -67.0), (3.016, "max", 3.01), (5.438, "max", 5.43), (9.811, "min", 9.82),
+    (-66.91, "min", -66.9), (0.012345, "max", 0.0123),
+])
+def test_written_bound_rounds_toward_the_tighter_side(value, sense, written):
+    assert budget.written_bound(value, sense) == written
+
+
+@pytest.mark.parametrize("value", [0.0, math.inf, math.nan])
+def test_unwritable_bound_fails(value):
+    with pytest.raises(BudgetError):
+        budget.written_bound(value, "max")
+
+
+def test_drain_capacitance_and_early_voltage_against_the_operating_point(tmp_path):
+    # The budget adds the extracted wiring, 102 fF on outp and 40 fF on outn,
+    # to the devices' capacitance that this AC run reads
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    deck = f"""* vtc_ramp outp and outn capacitance at tt
+.lib {library} tt
+.include {budget.SCHEMATIC}
+Vdd VDD 0 3.3
+Ib VDD ibias 10u
+Vp bp 0 1.1
+Vn bn 0 1.9
+Vb ibout 0 1.8
+Vstart start 0 3.3
+Vdump dump 0 1.65
+X1 VDD 0 ibias bp bn ibout start dump vtc_ramp
+Iap 0 x1.outp dc 0 ac 1
+Ian 0 x1.outn dc 0 ac 1
+.control
+op
+let p_early = @m.x1.xmps1.msky130_fd_pr__pfet_g5v0d10v5[id]/@m.x1.xmps1.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let n_early = @m.x1.xmns1.msky130_fd_pr__nfet_g5v0d10v5[id]/@m.x1.xmns1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+print p_early n_early
+ac lin 1 10meg 10meg
+let p_drain_ff = 1e15*imag(1/v(x1.outp))/(2*pi*10e6)
+let n_drain_ff = 1e15*imag(1/v(x1.outn))/(2*pi*10e6)
+print p_drain_ff n_drain_ff
+.endc
+.end
+"""
+    _, figures = run_deck(tmp_path, "deck.sp", deck)
+    design = Design()
+    assert abs(figures["p_early"]) == pytest.approx(design.early_voltage["p"], rel=0.01)
+    assert abs(figures["n_early"]) == pytest.approx(design.early_voltage["n"], rel=0.01)
+    assert figures["p_drain_ff"] + 102 == pytest.approx(design.drain_capacitance["p"] / 1e-15, rel=0.01)
+    assert figures["n_drain_ff"] + 40 == pytest.approx(design.drain_capacitance["n"] / 1e-15, rel=0.01)

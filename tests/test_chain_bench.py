@@ -8,8 +8,9 @@ from pathlib import Path
 import pytest
 
 from bench_runner import run_deck
+from cases.bias_bench_cases import bias
 from cases.chain_bench_cases import comparator_stuck_between, drifting_comparator
-from cases.comparator_bench_cases import comparator, hold, ramp
+from cases.comparator_bench_cases import STEER_LAG, comparator, hold, ramp
 from cases.track_bench_cases import DEFAULTS as SWITCH_DEFAULTS, switch
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,11 +28,13 @@ PHASE = math.radians(20)
 SHORT = (8, 3)
 DELAY = 5e-9
 
-# The steering switches close at 0.55 of the 0.2 ns START edge (vt plus vh),
-# 10 ps after its middle, and B opens at the middle of the SB edge.
+# B opens at the middle of the SB edge. STOP is low until the crossing, so
+# the ramp's START follows the window pulse, and the ramp stand-in delivers
+# the charge of a change-over at the middle of that pulse's 0.2 ns edge, at
+# 57 ns, delayed by its own 1 ps filter.
 SAMPLED = 50e-9
 STARTED = 57e-9
-CLOSED = 57.01e-9
+CLOSED = STARTED + STEER_LAG
 
 # The deck steps at 0.1 ns at most, and the stand-ins' ideal switches change
 # state at the first time point past a phase edge, so times here come within
@@ -61,7 +64,7 @@ study = load_study()
 
 
 def cells(comparator_cell=None):
-    return switch() + hold() + ramp() + (comparator(delay=DELAY) if comparator_cell is None else comparator_cell)
+    return switch() + hold() + ramp() + bias() + (comparator(delay=DELAY) if comparator_cell is None else comparator_cell)
 
 
 def run_chain(tmp_path, cell, record=SHORT, text=None):
@@ -120,7 +123,7 @@ def lagged(time, amplitude, delay, frequency):
     return 1.65 + gain * math.sin(omega * time + PHASE - math.atan(omega * delay))
 
 
-def hand_values(record, delay=DELAY, drift=0.0, ohms=None):
+def hand_values(record, delay=DELAY, drift=0.0, ohms=None, closed=CLOSED):
     """Return STOP minus START in ps and STOP minus the crossing in ns of each conversion, by hand."""
     ohms = ohms or SWITCH_OHMS
     conversions, cycles = record
@@ -134,7 +137,7 @@ def hand_values(record, delay=DELAY, drift=0.0, ohms=None):
         level_p = lagged(SAMPLED + index * PERIOD, 0.5, lag_p, frequency)
         level_n = lagged(SAMPLED + index * PERIOD, -0.5, lag_n, frequency)
         gap = (2.2 - level_n) - (0.8 - level_p) - 2 * RAMP * ohms["common_ohm"]
-        crossing = CLOSED + index * PERIOD + gap / SLOPE
+        crossing = closed + index * PERIOD + gap / SLOPE
 
         # trip where the differential meets a threshold of drift x time
         trip = SLOPE * crossing / (SLOPE - drift)
@@ -249,12 +252,13 @@ def test_stop_missing_in_two_conversions(tmp_path):
 
 
 @pytest.mark.parametrize("cell", [
-    hold() + ramp() + comparator(delay=DELAY),
-    switch() + ramp() + comparator(delay=DELAY),
-    switch() + hold() + comparator(delay=DELAY),
-    switch() + hold() + ramp(),
-    switch() + hold() + ramp() + comparator(delay=DELAY).replace("ICMP INP INN", "INP INN"),
-], ids=["no_switch", "no_hold", "no_ramp", "no_comparator", "garbled_comparator"])
+    hold() + ramp() + bias() + comparator(delay=DELAY),
+    switch() + ramp() + bias() + comparator(delay=DELAY),
+    switch() + hold() + bias() + comparator(delay=DELAY),
+    switch() + hold() + ramp() + comparator(delay=DELAY),
+    switch() + hold() + ramp() + bias(),
+    switch() + hold() + ramp() + bias() + comparator(delay=DELAY).replace("ICMP INP INN", "INP INN"),
+], ids=["no_switch", "no_hold", "no_ramp", "no_bias", "no_comparator", "garbled_comparator"])
 def test_missing_cell_fails(tmp_path, cell):
     result, figures = run_chain(tmp_path, cell)
     assert result.returncode != 0
@@ -280,6 +284,9 @@ def test_stand_in_refuses_an_empty_window():
 # Study variants
 
 INSTANCES = {"switch": ("Xp", "Xn"), "ramp": ("Xr",), "comparator": ("Xc",)}
+
+# chain_study.py still defines ideal_ramp on the old ports, VDD VSS IBIAS
+# OUTP OUTN IBOUT, so its six ports meet the eight nets of Xr
 REAL = {"switch": "vtc_switch", "ramp": "vtc_ramp", "comparator": "vtc_comparator"}
 
 
@@ -293,7 +300,11 @@ def subcircuit_ports(deck, name):
     return found[0]
 
 
-@pytest.mark.parametrize("part", ["switch", "ramp", "comparator"])
+@pytest.mark.parametrize("part", [
+    "switch",
+    "ramp",
+    "comparator",
+])
 def test_variant_places_the_ideal_cell(part):
     deck = BENCH.read_text()
     made = study.variant(deck, part)
@@ -388,16 +399,19 @@ def test_study_without_the_chain_fails(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("part, cell, delay, ohms", [
-    pytest.param("comparator", switch() + hold() + ramp(), 6.6e-9, SWITCH_OHMS, id="comparator"),
-    pytest.param("ramp", switch() + hold() + comparator(delay=DELAY), DELAY, SWITCH_OHMS, id="ramp"),
-    pytest.param("switch", hold() + ramp() + comparator(delay=DELAY), DELAY, IDEAL_SWITCH_OHMS, id="switch"),
+    pytest.param("comparator", switch() + hold() + ramp() + bias(), 6.6e-9, SWITCH_OHMS, id="comparator"),
+    pytest.param("ramp", switch() + hold() + bias() + comparator(delay=DELAY), DELAY, SWITCH_OHMS, id="ramp"),
+    pytest.param("switch", hold() + ramp() + bias() + comparator(delay=DELAY), DELAY, IDEAL_SWITCH_OHMS, id="switch"),
 ])
 def test_variant_runs_on_stand_ins(tmp_path, part, cell, delay, ohms):
     result, figures = run_chain(tmp_path, cell, text=study.variant(BENCH.read_text(), part))
     assert result.returncode == 0
     record, conversions = read_log(result.stdout)
     assert record == SHORT
-    times, delays = hand_values(record, delay=delay, ohms=ohms)
+    # The study's ideal ramp steers at the middle of START's edge, without
+    # the stand-in's lag
+    closed = STARTED if part == "ramp" else CLOSED
+    times, delays = hand_values(record, delay=delay, ohms=ohms, closed=closed)
     assert_near_hand(conversions, times)
     assert figures["chain_delay_first_ns"] == pytest.approx(delays[0], abs=DELAY_TOLERANCE_NS)
     assert figures["chain_delay_last_ns"] == pytest.approx(delays[-1], abs=DELAY_TOLERANCE_NS)

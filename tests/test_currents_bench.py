@@ -6,11 +6,16 @@ from pathlib import Path
 
 import pytest
 
-from bench_runner import run_bench
+from bench_runner import run_bench as run_deck
+from cases.bias_bench_cases import bias
 from cases.ramp_bench_cases import stub
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "currents.sp"
+
+
+def run_bench(tmp_path, bench, cell, bias_cell=None):
+    return run_deck(tmp_path, bench, cell + (bias() if bias_cell is None else bias_cell))
 
 
 def row(name):

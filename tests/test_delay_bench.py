@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from bench_runner import run_bench as run_deck, spec_row as row
+from cases.bias_bench_cases import bias
 from cases.comparator_bench_cases import PORTS, SLOPE, comparator, hold, ramp
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,7 +23,7 @@ def run_bench(tmp_path, cell):
 
 
 def cell(**values):
-    return ramp() + hold() + comparator(**values)
+    return ramp() + bias() + hold() + comparator(**values)
 
 
 def skewed(delay, skew):
@@ -55,6 +56,13 @@ def test_current_that_depends_on_the_start(tmp_path, supply, skew):
     assert figures["current_ua"] == pytest.approx(120, abs=0.05)
 
 
+def test_current_counts_the_icmp_of_the_bias_cell(tmp_path):
+    # 90 uA of comparator supply and 12 uA out of ICMP
+    text = ramp() + bias(icmp=12e-6) + hold() + comparator(delay=5e-9)
+    _, figures, _ = run_bench(tmp_path, text)
+    assert figures["current_ua"] == pytest.approx(102, abs=0.01)
+
+
 @pytest.mark.parametrize("name, values, figure, expected, tolerance", [
     ("comparator_delay", {"delay": 10.51e-9}, "delay_ns", 10.51, 0.001),
     ("comparator_delay_spread", skewed(5e-9, 10.25e-12), "delay_spread_ps", 20.5, 0.2),
@@ -77,10 +85,11 @@ def test_stop_that_never_rises_prints_no_delay(tmp_path, stuck):
 
 
 @pytest.mark.parametrize("text", [
-    ramp() + hold(),
-    ramp() + hold() + comparator().replace(PORTS, "VDD VSS ICMP INP INN"),
-], ids=["missing", "garbled"])
-def test_bad_comparator_prints_no_delay(tmp_path, text):
+    ramp() + bias() + hold(),
+    ramp() + bias() + hold() + comparator().replace(PORTS, "VDD VSS ICMP INP INN"),
+    ramp() + hold() + comparator(),
+], ids=["missing", "garbled", "no_bias"])
+def test_bad_cell_prints_no_delay(tmp_path, text):
     result, figures, _ = run_bench(tmp_path, text)
     assert "delay_ns" not in figures
     assert "delay_spread_ps" not in figures

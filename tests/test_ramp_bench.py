@@ -7,14 +7,15 @@ from pathlib import Path
 import pytest
 
 from bench_runner import run_bench as run_deck
+from cases.bias_bench_cases import bias
 from cases.ramp_bench_cases import stub
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "ramp.sp"
 
 
-def run_bench(tmp_path, cell):
-    return run_deck(tmp_path, BENCH, cell)
+def run_bench(tmp_path, cell, bias_cell=None):
+    return run_deck(tmp_path, BENCH, cell + (bias() if bias_cell is None else bias_cell))
 
 
 def test_linear_outputs(tmp_path):
@@ -67,6 +68,26 @@ def test_mismatch_sign(tmp_path, source, sink, sign):
     assert figures["source_ua"] == pytest.approx(source * 1e6, rel=1e-4)
     assert figures["sink_ua"] == pytest.approx(sink * 1e6, rel=1e-4)
     assert figures["mismatch_pct"] == pytest.approx(sign * 4, rel=1e-3)
+
+
+@pytest.mark.parametrize("knee", [0.85, 1.2])
+def test_bias_current_is_read_down_to_0_9_v(tmp_path, knee):
+    # The sweep lowers IBOUT in 50 mV steps from the diode's level, so its
+    # last point inside the window lies within 50 mV above 0.9 V. A knee
+    # below 0.9 V never shows, and one at 1.2 V takes 1 uA a volt below it.
+    _, figures = run_bench(tmp_path, stub(bias_knee=knee))
+    lowest = figures["ibout_low_v"]
+    assert figures["ibout_high_v"] == pytest.approx(3.3 - 1.5, abs=1e-3)
+    assert 0.9 <= lowest < 0.95
+    assert figures["bias_low_ua"] == pytest.approx(10 - max(0, knee - lowest), rel=1e-4)
+    assert figures["bias_high_ua"] == pytest.approx(10, rel=1e-4)
+
+
+def test_missing_bias_cell_prints_no_figure(tmp_path):
+    result, figures = run_bench(tmp_path, stub(), bias_cell="")
+    assert "source_ua" not in figures
+    assert "bias_low_ua" not in figures
+    assert re.search(r"(?i)error|unknown subckt|could not find", result.stdout + result.stderr)
 
 
 def test_missing_cell_prints_no_figure(tmp_path):

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from bench_runner import FIGURE, run_bench
+from cases.bias_bench_cases import bias
 from cases.ramp_bench_cases import stub
 from cases.slope_bench_cases import hold, log
 
@@ -151,7 +152,7 @@ def test_missing_input_fails(tmp_path, arguments, environment):
 # Deck on stand-in cells
 
 def test_deck_reads_back_the_stand_ins(tmp_path):
-    cell = stub(source=50.5e-6, sink=49.6e-6) + hold(cap_p=2100e-15, cap_n=2085e-15)
+    cell = stub(source=50.5e-6, sink=49.6e-6) + bias() + hold(cap_p=2100e-15, cap_n=2085e-15)
     _, figures = run_bench(tmp_path, BENCH, cell)
     assert figures["source_ua"] == pytest.approx(50.5, rel=1e-5)
     assert figures["sink_ua"] == pytest.approx(49.6, rel=1e-5)
@@ -161,7 +162,7 @@ def test_deck_reads_back_the_stand_ins(tmp_path):
 
 def test_coupling_counts_twice_and_ground_once(tmp_path):
     # Antiphase drive puts twice the swing across the coupling capacitor
-    cell = stub() + hold(cap_p=2100e-15, cap_n=2085e-15, coupling=100e-15, ground_p=30e-15, ground_n=70e-15)
+    cell = stub() + bias() + hold(cap_p=2100e-15, cap_n=2085e-15, coupling=100e-15, ground_p=30e-15, ground_n=70e-15)
     _, figures = run_bench(tmp_path, BENCH, cell)
     assert figures["cap_p_ff"] == pytest.approx(2100 + 2 * 100 + 30, rel=1e-5)
     assert figures["cap_n_ff"] == pytest.approx(2085 + 2 * 100 + 70, rel=1e-5)
@@ -170,22 +171,23 @@ def test_coupling_counts_twice_and_ground_once(tmp_path):
 def test_outputs_are_held_where_the_slope_is_measured(tmp_path):
     # A stand-in whose currents change with voltage reads its current at 1.1 V and 1.9 V
     cell = stub(source_knee=1.0, source_low=1e6, source_high=1e6, sink_knee=2.0, sink_low=1e6, sink_high=1e6)
-    _, figures = run_bench(tmp_path, BENCH, cell + hold())
+    _, figures = run_bench(tmp_path, BENCH, cell + bias() + hold())
     assert figures["source_ua"] == pytest.approx(50 - 0.1, rel=1e-5)
     assert figures["sink_ua"] == pytest.approx(50 - 0.1, rel=1e-5)
 
 
 def test_deck_and_post_script_together(tmp_path):
-    cell = stub(source=50.5e-6, sink=49.6e-6) + hold(cap_p=2100e-15, cap_n=2085e-15)
+    cell = stub(source=50.5e-6, sink=49.6e-6) + bias() + hold(cap_p=2100e-15, cap_n=2085e-15)
     result, _ = run_bench(tmp_path, BENCH, cell)
     _, figures = run_post(tmp_path, result.stdout)
     assert figures["mismatch_pct"] == pytest.approx(1.0813907688, rel=1e-5)
 
 
 @pytest.mark.parametrize("cell, absent", [
-    (hold(), ["source_ua", "sink_ua"]),
-    (stub(), ["cap_p_ff", "cap_n_ff"]),
-])
+    (bias() + hold(), ["source_ua", "sink_ua"]),
+    (stub() + bias(), ["cap_p_ff", "cap_n_ff"]),
+    (stub() + hold(), ["source_ua", "sink_ua", "cap_p_ff", "cap_n_ff"]),
+], ids=["no_ramp", "no_hold", "no_bias"])
 def test_missing_cell_prints_no_figure(tmp_path, cell, absent):
     result, figures = run_bench(tmp_path, BENCH, cell)
     for name in absent:

@@ -17,6 +17,7 @@ CONFIG = ROOT / "signoff" / "vtc.toml"
 SCHEMATIC = ROOT / "cells" / "vtc_ramp.spice"
 HOLD = ROOT / "cells" / "vtc_hold.spice"
 COMPARATOR = ROOT / "cells" / "vtc_comparator.spice"
+BIAS = ROOT / "cells" / "vtc_bias.spice"
 EXTRACTED_HOLD = ROOT / "build" / "extracted" / "vtc_hold.spice"
 MODELS = Path("sky130A") / "libs.tech" / "combined" / "continuous"
 
@@ -41,7 +42,11 @@ SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 CAPACITANCE = re.compile(rf"({NUMBER})([fpnum]?)f?", re.I)
 
 # Units of the specification's rows, in SI; percent and dB stay as they are
-UNITS = {"": 1.0, "%": 1.0, "dB": 1.0, "LSB": 1.0, "ns": 1e-9, "mV": 1e-3, "uA": 1e-6, "Mohm": 1e6, "MS/s": 1e6}
+UNITS = {"": 1.0, "%": 1.0, "dB": 1.0, "dBc": 1.0, "LSB": 1.0, "ns": 1e-9, "mV": 1e-3, "uA": 1e-6, "nA": 1e-9,
+         "Mohm": 1e6, "MS/s": 1e6}
+
+# Significant digits of a derived bound as written in signoff/vtc.toml
+BOUND_DIGITS = 3
 
 
 class BudgetError(Exception):
@@ -273,6 +278,10 @@ def device_lines(path):
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
             continue
+
+        # Skip the filter capacitors, which have two terminals
+        if len(words) >= 4 and words[3] == MIM_MODEL:
+            continue
         if len(words) < 6 or words[5] not in kinds:
             raise BudgetError(f"{path}:{number} is not a kit device line: {line.strip()}")
         sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
@@ -410,6 +419,21 @@ def read_comparator(path=COMPARATOR, icmp=10e-6):
     return Comparator(pair["INP"], load["a"], current)
 
 
+BIAS_OUTPUTS = ("ICMP", "IDLY")
+
+
+def read_bias(path=BIAS):
+    """Read the ratio of each vtc_bias output to the current of its IBOUT diode from its schematic."""
+    strengths = {}
+    for _, (drain, gate, source), kind, width, length in device_lines(path):
+        if kind == "pfet" and source == "VDD" and drain in ("IBOUT",) + BIAS_OUTPUTS:
+            strengths[drain] = strengths.get(drain, 0.0) + width / length
+    missing = [net for net in ("IBOUT",) + BIAS_OUTPUTS if net not in strengths]
+    if missing:
+        raise BudgetError(f"{path} has no p-channel devices from VDD to {', '.join(missing)}")
+    return {net: strengths[net] / strengths["IBOUT"] for net in BIAS_OUTPUTS}
+
+
 # Design inputs
 
 @dataclass
@@ -466,7 +490,7 @@ class Design:
     load_gm_ratio: float = 0.131
 
     # Other blocks' mean current and the error budget's distortion lines
-    phases_current: float = 60e-6
+    phases_current: float = 50e-6
     coupling_hd2: float = -70.0
     hd2_line: float = -70.0
 
@@ -477,14 +501,28 @@ class Design:
 
     # Branches drawn from VDD, each a mirror group of vtc_ramp
     branches: tuple = (
-        ("ramp source, OUTP", ("pfet", "ps")),
-        ("ramp sink, OUTN", ("nfet", "ns")),
+        ("ramp source, BP", ("pfet", "ps")),
+        ("ramp sink, BN", ("nfet", "ns")),
         ("IBIAS reference", ("nfet", "nr")),
         ("p mirror reference", ("nfet", "np")),
         ("p cascode bias", ("nfet", "nc")),
         ("n cascode bias", ("pfet", "pn")),
         ("IBOUT, vtc_bias reference", ("nfet", "nb")),
+        ("p steering on level, gp", ("nfet", "gp")),
+        ("n steering on level, gn", ("pfet", "gna")),
     )
+
+    # vtc_bias outputs over its IBOUT current, read from its schematic
+    bias_ratios: dict = field(default_factory=lambda: {"ICMP": 1.0, "IDLY": 1.0})
+
+    # Capacitance of outp and outn with START high: an AC run of
+    # cells/vtc_ramp.spice at tt gives 143 fF and 26 fF, and the extracted
+    # wiring adds 102 fF and 40 fF
+    drain_capacitance: dict = field(default_factory=lambda: {"p": 245e-15, "n": 66e-15})
+
+    # I_D / g_ds of one ps and one ns unit in the operating point of
+    # cells/vtc_ramp.spice at tt, each cascode line's sensitivity
+    early_voltage: dict = field(default_factory=lambda: {"p": 27.4, "n": 8.5})
 
 
 # Budget lines
@@ -530,6 +568,15 @@ class Line:
             "ok" if self.holds else "FAIL",
             self.source,
         ]
+
+
+def written_bound(value, sense, digits=BOUND_DIGITS):
+    """A bound rounded to a few significant digits toward the tighter side, as a row writes it."""
+    if value == 0 or not math.isfinite(value):
+        raise BudgetError(f"a derived bound of {value} cannot be written")
+    scale = 10 ** (digits - 1 - math.floor(math.log10(abs(value))))
+    rounded = math.floor(value * scale) if sense == "max" else math.ceil(value * scale)
+    return round(rounded / scale, 12)
 
 
 def part(quantity, value, unit, scale=1.0, where="", source=""):
@@ -688,6 +735,54 @@ class Budget:
         lines = (self.ramp_distortion(self.rout_floor()), self.design.coupling_hd2)
         return signal * sum(10 ** (line / 10) for line in lines)
 
+    # Steered ramp
+
+    def steer_room(self):
+        """Distortion power, over the signal's, that the sfdr row leaves after the distortion lines."""
+        signal = (2 * self.design.amplitude) ** 2 / 2
+        return 10 ** (-self.spec.bound("sfdr", "min") / 10) - self.distortion_power(signal) / signal
+
+    def steer_allowance(self):
+        """HD2 amplitude, as a ratio, left to each of the steered ramps and the comparator's bias.
+
+        The room that the sfdr row leaves after the distortion lines is split
+        in amplitude between the ramps and the comparator's bias line. The
+        crossing takes the mean of the two halves' time errors, so each half
+        may use the ramps' whole share.
+        """
+        room = self.steer_room()
+        if room <= 0:
+            raise BudgetError("the distortion lines leave no room under the sfdr row for the steered ramp")
+        return math.sqrt(room) / 2
+
+    def steer_bounds(self):
+        """Bounds of the steer bench's rows, as {row: (sense, value in the row's unit, unit)}."""
+        design, corners = self.design, self.spec.corners
+        allowance = self.steer_allowance()
+        hold = min(self.hold(corner) for corner in corners)
+
+        # A quadratic part q A^2 on the start moves the time by half of it at
+        # twice the input frequency, against a fundamental of A
+        # - a drain step's part moves B by C_d / C_H of it
+        # - a cascode line's part moves the current by 1 / V_A a volt over
+        #   the whole ramp, whose middle lasts pedestal / half swing times
+        #   the fundamental's peak
+        # - ICMP's part moves the comparator's delay in proportion, on the
+        #   steepest ramp's fundamental of half swing / (2 S)
+        bounds = {}
+        for half in HALVES:
+            bounds[f"steer_hd2_{half}"] = ("max", 20 * math.log10(allowance), "dBc")
+            curve = 2 * design.amplitude * allowance * hold / design.drain_capacitance[half]
+            bounds[f"steer_step_curve_{half}"] = ("max", curve / 1e-3, "mV")
+        for half, line in (("p", "pcas"), ("n", "ncas")):
+            curve = 2 * design.half_swing / design.pedestal * design.early_voltage[half] * allowance
+            bounds[f"steer_{line}_curve"] = ("max", curve / 1e-3, "mV")
+        fundamental = min(design.half_swing / (2 * self.slope(corner, half)) for corner in corners for half in HALVES)
+        icmp = self.branch_current("nfet", "nb") * design.bias_ratios["ICMP"]
+        curve = 2 * fundamental * allowance * icmp / design.comparator_delay
+        bounds["steer_icmp_curve"] = ("max", curve / 1e-9, "nA")
+        return bounds
+
     # Table
 
     def lines(self):
@@ -763,6 +858,15 @@ class Budget:
         lines.append(Line("SFDR of the distortion lines", -10 * math.log10(self.distortion_power(signal) / signal),
                           spec.bound("sfdr", "min"), "min", "dB", 1, "", "row sfdr"))
 
+        # Steered ramp rows, derived from what the sfdr row leaves
+        room = self.steer_room()
+        lines.append(Line("room under the sfdr row for the steered ramp", 1e6 * room, 0.0, "min", "ppm", 1, "",
+                          "row sfdr"))
+        if room > 0:
+            for row, (sense, value, unit) in self.steer_bounds().items():
+                relation = "<=" if sense == "max" else ">="
+                lines.append(part(f"  row {row} {relation}", value, unit, 1, "", "steer bench"))
+
         # Slope mismatch stage by stage
         for label, chain in (("p", self.design.source_chain), ("n", self.design.sink_chain)):
             for kind, reference, output in chain:
@@ -794,8 +898,10 @@ class Budget:
             current = self.branch_current(kind, drain)
             total += current
             lines.append(part(f"  {name}", current, "uA", 1e-6, "", "vtc_ramp"))
+        ibout = self.branch_current("nfet", "nb")
         for name, current, source in (("comparator and its bias", design.comparator_current, "vtc_comparator"),
-                                      ("delay stage, phases, bootstrap, drivers", design.phases_current, "target")):
+                                      ("delay stage source, IDLY", ibout * design.bias_ratios["IDLY"], "vtc_bias"),
+                                      ("phases, bootstrap, drivers", design.phases_current, "target")):
             total += current
             lines.append(part(f"  {name}", current, "uA", 1e-6, "", source))
         lines.append(Line("supply current", total, spec.bound("supply_current", "max"), "max", "uA", 1e-6,
@@ -927,6 +1033,7 @@ def main(arguments=None):
     parser.add_argument("--hold", default=HOLD, type=Path, help="vtc_hold schematic, for the units of C_H")
     parser.add_argument("--comparator", default=COMPARATOR, type=Path,
                         help="vtc_comparator schematic, for the pair and load areas and the bias currents")
+    parser.add_argument("--bias", default=BIAS, type=Path, help="vtc_bias schematic, for its output ratios")
     parser.add_argument("--extracted", type=Path,
                         help=f"extracted vtc_hold, for the wiring across C_H (default {shown(EXTRACTED_HOLD)}, "
                              "when it exists)")
@@ -934,13 +1041,15 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        paths = (options.limits, options.config, options.schematic, options.hold, options.comparator)
+        paths = (options.limits, options.config, options.schematic, options.hold, options.comparator, options.bias)
         print(f"reading {', '.join(shown(path) for path in paths)}", flush=True)
         spec = read_spec(options.limits, options.config)
         kit = read_kit()
         mirrors = read_mirrors(options.schematic)
         side, units = read_hold(options.hold)
-        comparator = read_comparator(options.comparator)
+        ratios = read_bias(options.bias)
+        ibout = Budget(spec, kit, mirrors).branch_current("nfet", "nb")
+        comparator = read_comparator(options.comparator, icmp=ibout * ratios["ICMP"])
         extracted = options.extracted or (EXTRACTED_HOLD if EXTRACTED_HOLD.exists() else None)
         wiring = None
         if extracted:
@@ -952,7 +1061,7 @@ def main(arguments=None):
         else:
             print(f"no {shown(EXTRACTED_HOLD)}: C_H from the MIM units alone, without the wiring across it", flush=True)
         design = Design(unit_side=side, units=units, wiring=wiring, pair_area=comparator.pair_area,
-                        load_area=comparator.load_area, comparator_current=comparator.current)
+                        load_area=comparator.load_area, comparator_current=comparator.current, bias_ratios=ratios)
         budget = Budget(spec, kit, mirrors, design)
         lines = budget.lines()
         if options.figures:

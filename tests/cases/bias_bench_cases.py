@@ -53,7 +53,7 @@ def ramp(**values):
     """Return a vtc_ramp subcircuit that sinks ibout at IBOUT once IBIAS is present."""
     value = checked(values, RAMP_DEFAULTS)
     return "\n".join([
-        ".subckt vtc_ramp VDD VSS IBIAS OUTP OUTN IBOUT",
+        ".subckt vtc_ramp VDD VSS IBIAS BP BN IBOUT START DUMP",
         "Rbias IBIAS VSS 100k",
         f"Bbias IBOUT VSS I = {value['ibout']}*min(1, v(IBIAS)/0.5)*(1 + {value['overshoot']}*{WINDOW})"
         f" + {value['spike']}*(time < {value['spike_end']} ? 1 : 0)",

@@ -81,13 +81,32 @@ def comparator(**values):
     return "\n".join(lines) + "\n"
 
 
-def ramp(source=50e-6, sink=50e-6):
-    """Return a vtc_ramp subcircuit of ideal output currents."""
+# The ramp's currents change over from DUMP to BP and BN linearly within
+# 50 mV of half the supply, so on a linear START edge they carry the charge
+# of an ideal change-over at the edge's middle. The change-over then passes
+# a 1 ps RC, which delays that charge by 1 ps.
+STEER = "min(1, max(0, 0.5 + (v(START,VSS) - v(VDD,VSS)/2)/0.1))"
+STEER_LAG = 50e-12
+
+
+def ramp(source=50e-6, sink=50e-6, bias=10e-6):
+    """Return a vtc_ramp subcircuit of ideal output currents, steered by START."""
     return "\n".join([
-        ".subckt vtc_ramp VDD VSS IBIAS OUTP OUTN IBOUT",
+        ".subckt vtc_ramp VDD VSS IBIAS BP BN IBOUT START DUMP",
         "Rbias IBIAS VSS 100k",
-        f"Isource VDD OUTP {source}",
-        f"Isink OUTN VSS {sink}",
+        "",
+        "* Filter the change-over, because where STOP gates START the loop of",
+        "* ideal sources through STOP otherwise stalls the trapezoidal steps",
+        "* at a START edge",
+        f"Bgate gate VSS V = {STEER}",
+        "Rsteer gate steer 1k",
+        f"Csteer steer VSS {STEER_LAG / 1e3}",
+        "",
+        f"Bsource VDD BP I = {source}*v(steer)",
+        f"Bsink BN VSS I = {sink}*v(steer)",
+        f"Bdumpp VDD DUMP I = {source}*(1 - v(steer))",
+        f"Bdumpn DUMP VSS I = {sink}*(1 - v(steer))",
+        f"Ibias IBOUT VSS {bias}",
         ".ends",
     ]) + "\n"
 

@@ -1,16 +1,22 @@
 """Stand-ins for vtc_ramp with known output resistance"""
 
+# The currents reach BP and BN while START is above half the supply, and
+# DUMP otherwise
 STUB = """\
-.subckt vtc_ramp VDD VSS IBIAS OUTP OUTN IBOUT
+.subckt vtc_ramp VDD VSS IBIAS BP BN IBOUT START DUMP
 Rbias IBIAS VSS 100k
-Bsource VDD OUTP I = {source}*(1 + {tail}*exp(-time/{tail_time})) - (v(OUTP) < {source_knee} ? (v(OUTP) - {source_knee})/{source_low} : (v(OUTP) - {source_knee})/{source_high})
-Bsink OUTN VSS I = {sink} + (v(OUTN) < {sink_knee} ? (v(OUTN) - {sink_knee})/{sink_low} : (v(OUTN) - {sink_knee})/{sink_high})
-Bbias IBOUT VSS I = {bias}
+Bsteer steer VSS V = v(START,VSS) > v(VDD,VSS)/2 ? 1 : 0
+Bsource VDD BP I = v(steer)*({source}*(1 + {tail}*exp(-time/{tail_time})) - (v(BP) < {source_knee} ? (v(BP) - {source_knee})/{source_low} : (v(BP) - {source_knee})/{source_high}))
+Bsink BN VSS I = v(steer)*({sink} + (v(BN) < {sink_knee} ? (v(BN) - {sink_knee})/{sink_low} : (v(BN) - {sink_knee})/{sink_high}))
+Bdumpp VDD DUMP I = (1 - v(steer))*{source}
+Bdumpn DUMP VSS I = (1 - v(steer))*{sink}
+Bbias IBOUT VSS I = {bias} + (v(IBOUT) < {bias_knee} ? (v(IBOUT) - {bias_knee})/{bias_low} : 0)
 .ends
 """
 
 # Ohms below and above each knee, currents at the knee, and a start-up tail
-# on the source current that decays with tail_time
+# on the source current that decays with tail_time. The IBOUT current falls
+# through bias_low ohms below bias_knee.
 DEFAULTS = {
     "source": 50e-6,
     "source_knee": 1.1,
@@ -21,6 +27,8 @@ DEFAULTS = {
     "sink_low": 10e6,
     "sink_high": 10e6,
     "bias": 10e-6,
+    "bias_knee": -10,
+    "bias_low": 1e6,
     "tail": 0,
     "tail_time": 1e-6,
 }
@@ -32,3 +40,4 @@ def stub(**values):
     if unknown:
         raise KeyError(f"unknown stub values {sorted(unknown)}")
     return STUB.format(**{**DEFAULTS, **values})
+

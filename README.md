@@ -146,13 +146,15 @@ The `l` of `pair` and `mirror` and every ring width follow the limits of `mos` a
 
 ### vtc_ramp
 
-vtc_ramp is the ramp current generator. It mirrors IBIAS into a cascoded p-channel source and a cascoded n-channel sink of 50 uA each, which ramp the two hold nodes, and into a 10 uA cascoded sink for the bias cell of the comparator and delay stage. The reference devices are placed in the same matched rows as the output devices, with dummies at the row ends and a guard ring around each device group. A start-up device on the n-channel cascode line makes sure that the bias loop leaves its zero-current state at power-up. The MIM filter capacitors on the ramp's gate lines and the steering switches join the cell later. doc/vtc_ramp.rst gives its design and figures.
+vtc_ramp is the ramp current generator. It mirrors IBIAS into a cascoded p-channel source and a cascoded n-channel sink of 50 uA each, and into a 10 uA cascoded sink for the bias cell of the comparator and delay stage. The reference devices are placed in the same matched rows as the output devices, with dummies at the row ends and a guard ring around each device group. A start-up device on the n-channel cascode line makes sure that the bias loop leaves its zero-current state at power-up. A pair of steering switches on each output sends the current onto B_P and B_N while START is high and into DUMP otherwise. Each pair's gates swing between a supply and an on level of its own (gp and gn) at which the switches stay saturated up to the crossing, so the output's drain hardly moves at START. MIM filter capacitors hold the gate lines and the on levels. doc/vtc_ramp.rst gives its design and figures.
 
 | Port | Direction | Function |
 |---|---|---|
 | IBIAS | input | reference current of 10 uA into the cell |
-| OUTP | output | 50 uA from the cascoded p-channel source |
-| OUTN | output | 50 uA into the cascoded n-channel sink |
+| BP | output | 50 uA from the cascoded p-channel source while START is high |
+| BN | output | 50 uA into the cascoded n-channel sink while START is high |
+| START | input | 3.3 V logic, high to steer the currents onto BP and BN |
+| DUMP | analog | takes both currents while START is low, held at VCM |
 | IBOUT | output | 10 uA cascoded sink that feeds the comparator and delay-stage bias cell |
 | VDD, VSS | supply | 3.3 V and ground |
 
@@ -195,7 +197,7 @@ vtc_switch holds one half's sampling switches and is placed twice in the convert
 
 ### vtc_bias
 
-vtc_bias takes the 10 uA that IBOUT of vtc_ramp sinks into a p-channel diode of its own and hands it on as ICMP, into the comparator's diode, and IDLY, the always-on current of the delay stage. ICMP comes from a gate line of its own, filtered from the diode's line by a long p-channel device and a MIM capacitor, so that nothing that switches can reach the comparator's bias. The bias bench (benches/bias.sp) powers the extracted vtc_ramp, vtc_bias and vtc_comparator up together and reads both currents. doc/vtc_bias.rst gives its design and figures. The other benches still stand in for it with ideal sources (signoff/pending).
+vtc_bias takes the 10 uA that IBOUT of vtc_ramp sinks into a p-channel diode of its own and hands it on as ICMP, into the comparator's diode, and IDLY, the always-on current of the delay stage. ICMP comes from a gate line of its own, filtered from the diode's line by a long p-channel device and a MIM capacitor, so that nothing that switches can reach the comparator's bias. The bias bench (benches/bias.sp) powers the extracted vtc_ramp, vtc_bias and vtc_comparator up together and reads both currents. doc/vtc_bias.rst gives its design and figures. The ramp, currents, slope, delay, chain and steer benches take IBOUT and ICMP through the extracted vtc_bias as well, and only the offset bench (the comparator alone) feeds ICMP from an ideal source.
 
 | Port | Direction | Function |
 |---|---|---|
