@@ -53,6 +53,13 @@ end
 let rout_source_mohm = smallest/1e6
 print rout_source_mohm
 
+* Read how outp follows B_P over the starts, 0.3 V to 1.3 V: the bow of its
+* middle from the straight line through its ends is the quadratic part
+let drain = v(x1.outp)
+let drain_bow_p_mv = 1e3*abs(drain[10] - (drain[0] + drain[20])/2)
+let drain_spread_p_mv = 1e3*(vecmax(drain[0,20]) - vecmin(drain[0,20]))
+print drain_bow_p_mv drain_spread_p_mv
+
 * sweep B_N over its swing
 dc vn 1.2 2.7 0.05
 let current = -i(vn)
@@ -67,6 +74,12 @@ while index < length(current) - 1
 end
 let rout_sink_mohm = smallest/1e6
 print rout_sink_mohm
+
+* read how outn follows B_N over the starts, 1.7 V to 2.7 V
+let drain = v(x1.outn)
+let drain_bow_n_mv = 1e3*abs(drain[20] - (drain[10] + drain[30])/2)
+let drain_spread_n_mv = 1e3*(vecmax(drain[10,30]) - vecmin(drain[10,30]))
+print drain_bow_n_mv drain_spread_n_mv
 
 * lower IBOUT below the bias cell's diode with the series source, and read
 * the current while IBOUT is within 0.9 V to VDD - 1 V

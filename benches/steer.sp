@@ -4,9 +4,9 @@
 * The hold switches are ideal: they set B_P and B_N to each start while the
 * T plates sit at VCM, and open at 50 ns, 7 ns before START. START is an
 * ideal gate of the window pulse with STOP, standing in for vtc_phases.
-* ICMP feeds vtc_comparator with its inputs held apart, and IDLY runs into
-* a source at 1.5 V in place of the delay stage's held node.
-.param step=0.1n period=100n warm=25
+* ICMP runs into a source at 1.2 V, where the comparator's diode sits, and
+* IDLY into a source at 1.5 V in place of the delay stage's held node.
+.param step=0.1n period=100n warm=15
 .csparam step={step}
 .csparam period={period}
 .csparam warm={warm}
@@ -23,10 +23,7 @@ Vibout ibout ibout_r 0
 X2 VDD 0 ibout icmp_b idly vtc_bias
 Vicmp icmp_b icmp 0
 X3 bp tp bn tn 0 vtc_hold
-Vinp inp 0 1.4
-Vinn inn 0 1.6
-X4 VDD 0 icmp inp inn cmp vtc_comparator
-Ccmp cmp 0 20f
+Vcmp icmp 0 1.2
 
 * Hold B at each start from 34 ns to 50 ns of a period. The gate lines are
 * pumped by the switches' gate charge at every edge, so the first periods

@@ -64,7 +64,11 @@ Effective overdrive 2 I / gm   0.492 V (n),     operating point of cells/vtc_ram
 Load gm over pair gm           0.131            operating point of cells/vtc_comparator.spice at tt, both
                                                 inputs at 1.5 V (0.125 at ff, 0.136 at ss)
 Comparator noise               200 uV rms       differential, until the noise bench exists
-Delay stage and phases         60 uA            mean, with the bootstrap and the output drivers
+Phases and drivers             50 uA            mean, with the bootstrap and the output drivers
+Drain capacitance              245 fF (p),      outp and outn with START high, an AC run of
+                               66 fF (n)        cells/vtc_ramp.spice at tt plus the extracted wiring
+Early voltage I / g_ds         27.4 V (p),      one ps and one ns unit in the operating point at tt
+                               8.5 V (n)
 Bias coupling                  -70 dBc          its line of the error budget
 =============================  ===============  ===========================================================
 
@@ -125,12 +129,48 @@ C_H against C_H        11 units a half             0.021 %
 =====================  ==========================  =========
 
 The current budget counts the branches of vtc_ramp from its schematic (50 uA
-for each ramp output and 10 uA for each of IBIAS, the p-mirror reference, the
-two cascode bias lines and IBOUT), then adds the comparator's static 140 uA
-from its schematic and 60 uA for the delay stage, the phases, the bootstrap and
-the output drivers. The comparator's offset sigma is the pair's, 8.2 mV um times
+for each ramp output, 10 uA for each of IBIAS, the p-mirror reference, the
+two cascode bias lines and IBOUT, 5 uA for gp and 2.5 uA for gn), then adds
+the comparator's static 140 uA from its schematic, with ICMP the IBOUT
+current times the ratio of vtc_bias's comparator source to its diode, the
+delay stage's 10 uA, IDLY over the same diode from cells/vtc_bias.spice, and
+50 uA for the phases, the bootstrap and the output drivers (357.5 uA in all). The comparator's offset sigma is the pair's, 8.2 mV um times
 the root of 2 / 100 um2 (1.16 mV), and the load's, 12 mV um times the root of
 2 / 25 um2 times the load's share of gm (0.45 mV), added in quadrature.
+
+Steered ramp rows
+-----------------
+
+Row sfdr (60 dB) leaves 1e-6 of the signal's power to distortion. The rout
+line (-70.1 dBc) and the bias coupling line (-70 dBc) take 1.98e-7 of it, so
+8.02e-7 is left, an amplitude of 8.96e-4. That room is split in amplitude
+between the steered ramps and the comparator's bias, 4.48e-4 each
+(-67.0 dBc). The crossing takes the mean of the two halves' time errors, so
+each half may use the ramps' whole share. The steer bench fits each figure
+over its five starts with a + b x + c x^2 (x the start about its middle),
+and a quadratic part c A^2 (A = 0.5 V) gives c A / (2 b) at twice the input
+frequency, so each row's bound is the quadratic part that uses the share.
+
+==================  ===========  ===============================================
+Row                 Bound        Derivation
+==================  ===========  ===============================================
+steer_hd2_p, _n     -67.0 dBc    the share
+steer_step_curve_p  3.33 mV      1 V x share x C_H / C_d, C_d 245 fF, C_H the least
+steer_step_curve_n  12.3 mV      the same with C_d 66 fF
+steer_pcas_curve    17.5 mV      2 x (1 V / 1.4 V) x 27.4 V x share
+steer_ncas_curve    5.43 mV      2 x (1 V / 1.4 V) x 8.5 V x share
+steer_icmp_curve    15.5 nA      2 x T1 x share x 10 uA / 10.5 ns
+==================  ===========  ===============================================
+
+A drain step moves B by C_d / C_H of it. A cascode line moves its output's
+current by 1 / V_A a volt over the whole ramp, whose middle lasts 1.4 times
+the fundamental's peak (pedestal over half swing). ICMP moves the
+comparator's delay in proportion, taken as 10.5 ns, on the fundamental's
+peak T1 = 1 V / (2 S) of the steepest slope S (ff). The rows in
+signoff/vtc.toml are these bounds rounded to three digits toward the tighter
+side, and tests/test_budget.py holds them equal. The greatest steps and
+excursions are printed as well and have no row, because a part common to
+every start moves every conversion alike.
 
 Mismatch run
 ------------

@@ -5,21 +5,20 @@ The chain bench (benches/chain.sp) gives an SFDR figure through every
 extracted cell that exists before the whole converter does. Two vtc_switch
 cells sample a coherent sine onto vtc_hold, vtc_ramp charges B_P and B_N, and
 vtc_comparator ends each conversion with STOP, all on their extracted
-netlists. Ideal parts stand in for the cells not built yet:
+netlists, with vtc_bias feeding ICMP from IBOUT and the steering switches
+of vtc_ramp sending the ramp currents onto B_P and B_N from START until
+STOP and into VCM otherwise. Ideal parts stand in for the cell not built
+yet:
 
 ===================  ===================================================  ======================
 Cell                 Stand-in                                             Pending row
 ===================  ===================================================  ======================
-vtc_phases           pulse sources for SB, ST, SC and START               unbuilt:vtc_phases
-steering switches    ideal switches from OUTP and OUTN onto B_P and B_N   unbuilt:steering
-                     from START until STOP, into dump nodes held at
-                     1.1 V and 1.9 V otherwise
-vtc_bias             ideal 10 uA into IBIAS and ICMP, IBOUT held at       unbuilt:vtc_bias
-                     VDD - 1.5 V
+vtc_phases           pulse sources for SB, ST and SC, START gated by      unbuilt:vtc_phases
+                     STOP, and IDLY into a source at 1.5 V
 ===================  ===================================================  ======================
 
-The input, VREFP, VREFN and VCM are ideal sources, as they come from outside
-the block. The input is the track bench's: 2 V peak-to-peak differential
+The input, VREFP, VREFN, VCM and IBIAS are ideal sources, as they come from
+outside the block. The input is the track bench's: 2 V peak-to-peak differential
 from 50 ohm a side at 15/32 of the clock, 32 conversions after one that
 starts from the operating point. Each conversion starts from the state that
 the one before it left.

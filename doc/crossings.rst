@@ -37,9 +37,16 @@ ramp bench rows met                13 of 13    13 of 13    13 of 13
 slope mismatch_pct, no mismatch    0.057 %     0.056 %     0.055 %
 offset_mv, no mismatch             -0.36 mV    -0.24 mV    -0.11 mV
 method_gap_mv                      0.014 mV    0.026 mV    0.001 mV    0.3 mV
-comparator_delay                   7.05 ns     7.69 ns     5.74 ns     10.5 ns
-comparator_delay_spread            5.8 ps      6.1 ps      20.6 ps     20 ps
-comparator_current                 115.4 uA    112.8 uA    110.7 uA    150 uA
+comparator_delay                   7.06 ns     7.74 ns     5.65 ns     10.5 ns
+comparator_delay_spread            47.2 ps     64.8 ps     1.8 ps      20 ps
+comparator_current                 118.1 uA    115.2 uA    113.7 uA    150 uA
+steer hd2_p_dbc, hd2_n_dbc         -68.7,      -67.2,      -81.5,      -67.0 dBc
+                                   -83.1       -80.3       -72.9
+steer step_curve_p, _n             2.31,       1.85,       1.62,       3.33,
+                                   0.76 mV     0.50 mV     0.62 mV     12.3 mV
+steer pcas_, ncas_curve            0.006,      0.041,      0.027,      17.5,
+                                   0.028 mV    0.040 mV    0.13 mV     5.43 mV
+steer icmp_curve                   0.20 nA     0.06 nA     0.76 nA     15.5 nA
 track_sfdr_db                      85.3 dB     83.7 dB     90.5 dB     70 dB min
 switch_stress_v                    3.49 V      3.50 V      4.21 V      5.5 V
 switch_input_ron                   199.5 ohm   224.3 ohm   118.4 ohm   250 ohm
@@ -59,10 +66,15 @@ of the earlier run on the same cells. Every switch row holds at every
 crossing. The bias rows were added with vtc_bias and come from the same
 command for the bias bench, and hold at every crossing too. The B switch measures the same 336.2 ohm at ss_low_rc as at ss, so
 the corner's resistance setting did not change the extracted wire resistance
-in these runs. The delay
-spread at ff_high_rc misses its row by 0.6 ps. Its five delays are 5.7170,
-5.7236, 5.7289, 5.7338 and 5.7377 ns, the same steady growth with the start as
-at ff, where the row misses too (doc/vtc_comparator.rst gives the cause, the
-drift of the p cascode gate line of vtc_ramp during the ramp). Both figures
-stand in the row vtc:spec:comparator_delay_spread of signoff/pending until the
-ramp's filter capacitors are built.
+in these runs.
+
+The delay and steer rows come from the same command for those two benches,
+run on the cells with the steering switches, vtc_bias in the delay bench and
+the ramp's filter capacitors. Every steer row holds at every crossing, the p
+half's HD2 with 0.2 dB to spare at ss_low_rc. The delay spread at
+ff_high_rc, 20.6 ps before the filter capacitors, is now 1.8 ps, but at the
+two hot crossings it misses its row. The five delays grow steadily with the
+start, from 7.017 ns to 7.065 ns at ff_hot_low and from 7.671 ns to
+7.736 ns at ss_low_rc, as at ss (doc/vtc_comparator.rst). These figures
+stand in the row vtc:spec:comparator_delay_spread of signoff/pending. The
+other rows were not run again.

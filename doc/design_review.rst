@@ -290,10 +290,15 @@ row says so.
        (n half) over a 42 ns ramp, and 148 uV and 163 uV with 20 pF on all
        four lines.
      - medium
-     - The MIM filter capacitors on IBIAS, pgate, ncas and pcas come with the
-       MIM unit, with a steered-ramp HD2 figure for each half.
-     - Not built yet (unbuilt:filter_caps). The fft and noise benches of the
-       whole converter (unbuilt:fft, unbuilt:noise).
+     - MIM filter units of 30 um x 30 um (about 1.8 pF each) stand on
+       IBIAS, ncas, pgate and pcas, one each, and six on gp and one on gn,
+       the steering switches' on levels (doc/vtc_ramp.rst).
+     - Closed. The steer bench's HD2 of each half and the excursions of pcas
+       and ncas at every corner (doc/vtc_ramp.rst). The comparator's delay
+       spread at ff, which the moving p cascode line had left at 22.5 ps,
+       is 2.7 ps on the delay bench, but the spread at ss is 52.0 ps
+       (vtc:spec:comparator_delay_spread in signoff/pending). The fft and noise benches of
+       the whole converter (unbuilt:fft, unbuilt:noise).
    * - D2
      - The start-up bench drove IBIAS from an ideal current source, which
        took the node to 17 V without the start-up device and could hide a
@@ -350,7 +355,7 @@ These five cases were found in one pass over the plan's sampling switches,
 steering, bias cell, clock phases, track and chain benches and CI time
 budget, with only the requirements and the plan at hand, by reading, hand
 calculation and a few single-threaded ngspice decks on the kit's models. Each
-case changed the plan. S3 and S4 are covered, and S1 in part.
+case changed the plan. S2, S3 and S4 are covered, and S1 in part.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +378,10 @@ case changed the plan. S3 and S4 are covered, and S1 in part.
        held node.
      - In part. vtc_bias gives ICMP a gate line of its own behind a
        low-pass filter (doc/vtc_bias.rst), and the bias bench's rows hold its
-       currents. The delay stage's steering comes with vtc_phases
+       currents. The ramp, currents, slope, delay, chain and steer benches
+       take ICMP and IBOUT from the extracted vtc_bias, and row
+       steer_icmp_curve holds the part of ICMP's excursion during a steered
+       conversion that follows the input. The delay stage's steering comes with vtc_phases
        (unbuilt:vtc_phases), and with it the chain conversions whose
        crossings fall from 85 ns to 105 ns after CLK rising, against a run
        with the delay stage on an ideal bias.
@@ -387,9 +395,16 @@ case changed the plan. S3 and S4 are covered, and S1 in part.
        devices saturated up to the crossing at every corner, with the dump
        nodes inside that range (near 1.2 V on the n side). The p side's
        headroom at ss_cold must be shown.
-     - Not built. The steering switches (unbuilt:steering) come with a
-       steered-ramp bench that prints the drain step at START and the
-       excursions of pcas, ncas and IBOUT at every corner.
+     - The steering switches of vtc_ramp, with gp and gn as on levels
+       (doc/vtc_ramp.rst). The steer bench (benches/steer.sp) prints the
+       drain step at START and the excursions of pcas, ncas, IBOUT and ICMP,
+       and its rows hold each half's HD2 and the quadratic part over the
+       input of the steps and excursions at every corner, with bounds that
+       vtc.budget derives from row sfdr. Fault rail_n_steering drives the n
+       pair from VDD, the failing case, and row steer_step_curve_n catches
+       it. At ss_cold the p switch keeps 0.22 V and the p cascode 0.38 V
+       above saturation with B_P at 1.55 V (DC, schematic). The dump is one
+       port at VCM in place of 1.2 V (review T0 below).
    * - S3
      - At 34 s of CPU per 100 ns, the plan's converter benches need about 476
        CPU minutes over four corners against a budget of 100, and one
@@ -434,3 +449,79 @@ case changed the plan. S3 and S4 are covered, and S1 in part.
      - Not built. The noise bench (unbuilt:noise) brings a .noise run of one
        on-switch with and without the replacement, and predicted against
        measured time noise within 20 %.
+
+Steering review
+---------------
+
+These cases were found in one review of the steering switches, their on
+levels, their drivers and the filter units of vtc_ramp, with the
+requirements, the plan and the cell's schematic at hand, in single-threaded
+ngspice decks on the kit's models (schematic, no layout parasitics, no
+mismatch). The review ran on the version with 10 um x 1 um p switches,
+drivers twice the present width and three units on gn. T1 and T2 changed
+the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - T0
+     - The plan holds the n side's dump near 1.2 V, and the cell has one
+       DUMP port for both pairs at VCM. Both dump switches stay saturated
+       there (0.40 V to 0.49 V above the p switch's saturation, 0.43 V to
+       0.69 V for the n switch), and the net current into VCM averages
+       -0.03 uA to -0.10 uA, with 25 fC to 37 fC at each edge of START.
+     - none found
+     - None. The deviation is kept and stated in doc/vtc_ramp.rst.
+     - The steer bench, whose DUMP source stands for VCM.
+   * - T1
+     - gn is pumped down by the n switches' gate charge at every edge of
+       START. At 10 MS/s the drivers took about 1.1 uA of gn's 2.5 uA, gn
+       settled 170 mV to 270 mV below its DC level after about 40 periods,
+       and outn fell to 0.96 V at ff, 3.0 V, 85 C, 0.11 V above the n
+       cascode's saturation. gn's source and cascode run near triode at
+       3.0 V. A stiffer gn from four p mirror units (+7.5 uA) was proposed.
+     - medium
+     - The drivers are half as wide, and gn keeps one MIM unit, so that it
+       settles within about 20 periods (190 mV below its DC level at ss,
+       schematic). The stiffer source is not taken, because row
+       ramp_supply_current (100 uA, 97.5 uA drawn) leaves 2.5 uA.
+     - Rows steer_hd2_n and steer_step_curve_n at every corner, after 15
+       warm-up periods, and row ramp_drain_bow_n. A row on the levels' shift and the cascodes'
+       margins in the periodic state is not built (unbuilt:steer_levels).
+   * - T2
+     - gp is pumped up, 55 mV to 75 mV, by the p switches' gate charge, and
+       outp with it, which leaves the p cascode 0.264 V across it at ss
+       against a saturation voltage of 0.238 V. By hand the sink runs out at
+       about 14 MS/s at ff. On the extracted cell of that version, the steer
+       bench read the p half's HD2 at -61.0 dBc at ss.
+     - medium
+     - The p switches are 5 um x 0.5 um fingers, a quarter of the gate
+       area, and the drivers half as wide. gp settles 21 mV above its DC
+       level at ss (schematic).
+     - Row steer_hd2_p at every corner. A run above 10 MS/s is not made
+       (unbuilt:steer_levels).
+   * - T3
+     - At power-up with START low, the p pair dumps into VCM before gn
+       brings up the n pair, so VCM sinks up to 181 uA (tt) and 213 uA
+       (ss_cold), 147 pC in all at tt, and about 50 uA still flows 4 us
+       after the supply settles at ss_cold.
+     - low
+     - None in the cell. doc/vtc_ramp.rst states the current that VCM must
+       sink at power-up.
+     - A power-up bench of the dump current is not built
+       (unbuilt:dump_power_up).
+   * - T4
+     - After an over-range conversion (B_P started above B_N), the ramps run
+       to the rails until the window ends, and pcas, ncas and IBIAS recover
+       slowly, so the next conversion is 47 ps (tt) to 259 ps (ss) early.
+     - low
+     - vtc_phases ends START at STOP, so the ramps never run past a
+       crossing that has already happened.
+     - vtc_phases and the linearity bench's over-range point
+       (unbuilt:vtc_phases, unbuilt:linearity).

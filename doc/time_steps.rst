@@ -353,3 +353,15 @@ runs it as 30 mismatch samples at tt, about 23 s to 28 s each. The ramp bench
 costs 3 s to 11 s more per corner than at 10 ns (13.2 s at tt, 13.4 s at ff,
 11.4 s at ss_cold), and the switch_ron bench about 6.5 s less than at 0.1 ns
 (13.9 s at tt, 12.6 s at ss, 12.4 s at ff, 13.5 s at ss_cold).
+
+Steer bench
+-----------
+
+The steer bench (benches/steer.sp) runs at a largest step of 0.1 ns. Its
+figures are read from times to a level, fitted over five starts, so a step
+error that is the same for every start drops out of the fit. On the
+schematics at ss, with an earlier version of the cell, the p half's HD2 was
+-70.6 dBc at 0.1 ns and -69.2 dBc at 0.025 ns, a difference of 1.4 dB
+against the row's margin of a few dB, and the bench was kept at 0.1 ns. It
+reads the times from START with a trigger and target measure, because a
+measure keeps only about seven digits, which at 1.5 us from zero is 1 ps.

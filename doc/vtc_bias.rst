@@ -98,6 +98,19 @@ filter device's small overdrive, and the late-start figure is read 23 us
 after IBIAS arrives, so the converter must wait about 21 us after power-up
 at that corner before its comparator is biased.
 
+In the other benches
+--------------------
+
+The ramp, currents, slope, delay, chain and steer benches put IBOUT of the
+extracted vtc_ramp into the extracted vtc_bias, and the delay, chain and
+steer benches feed the comparator's ICMP from it. Only the offset bench, the
+comparator alone, keeps an ideal 10 uA on ICMP. On the steer bench, IBOUT
+moves by a few microamperes for a few nanoseconds at each edge of START,
+and the filter holds ICMP to 7.8 nA to 13.6 nA of excursion between START and the
+crossing (steer.icmp_na), of which the part that follows the input
+(steer.icmp_curve_na, row steer_icmp_curve) is 0.49 nA or less, against
+the row's 15.5 nA (doc/vtc_ramp.rst).
+
 Faults
 ------
 

@@ -124,38 +124,39 @@ Delay
 -----
 
 The delay bench (benches/delay.sp) connects the extracted vtc_ramp to the
-extracted vtc_hold and the extracted comparator, with the T plates at 1.65 V.
-Ideal switches hold B_P and B_N at 1.5 V minus and plus half the start for
-10 ns and then release them, in place of the steering switches of the whole
-converter. It runs starts of 0.4, 0.9, 1.4, 1.9 and 2.4 V, the range of a
+extracted vtc_hold and the extracted comparator, with the T plates at 1.65 V
+and ICMP from the extracted vtc_bias on IBOUT. Ideal switches hold B_P and
+B_N at 1.5 V minus and plus half the start for 5 ns and then release them,
+and START rises at 10 ns, so the ramp's own steering switches start the
+conversion. It runs starts of 0.4, 0.9, 1.4, 1.9 and 2.4 V, the range of a
 2 V peak-to-peak input with its 0.4 V pedestal, and times each delay from the
 crossing of v(B_P) and v(B_N) to STOP at half the supply. The comparator has
-a supply of its own, and current_ua is its mean current over a run, ICMP
-included, the greatest of the five.
+a supply of its own, and current_ua is its mean current over a run plus the
+ICMP current, the greatest of the five.
 
-From ``signoff run signoff/vtc.toml``:
+From ``signoff run signoff/vtc.toml`` on this commit's tree:
 
 =========================  ========  ========  ========  ========  ==========
 Row                        tt        ss        ff        ss_cold   Limit
 =========================  ========  ========  ========  ========  ==========
-comparator_delay           6.53 ns   8.01 ns   5.49 ns   6.52 ns   10.5 ns
-comparator_delay_spread    4.4 ps    4.9 ps    22.5 ps   6.0 ps    20 ps
-comparator_current         112.8 uA  114.6 uA  104.6 uA  111.4 uA  150 uA
+comparator_delay           6.47 ns   8.04 ns   5.39 ns   6.49 ns   10.5 ns
+comparator_delay_spread    3.7 ps    52.0 ps   2.7 ps    16.6 ps   20 ps
+comparator_current         115.4 uA  116.5 uA  108.2 uA  113.0 uA  150 uA
 =========================  ========  ========  ========  ========  ==========
 
-The five delays at ff are 5.4660, 5.4728, 5.4786, 5.4840 and 5.4885 ns, so
-the spread grows steadily with the start and misses the row by 2.5 ps. It
-is listed in signoff/pending. The cause is in vtc_ramp. While OUTP rises,
-the p-channel cascodes couple it into their gate line pcas, which only a
-10 uA diode holds, and at ff pcas rises by 51 mV over a 2.4 V start. The
-cascode sources follow, both ramp currents fall by about 1 % over the
-conversion, and the slope at the crossing is 0.8 % lower after the longest
-start than after the shortest. In a deck of the comparator with ideal ramps,
-its delay moved by about 9 ps for each 1 % of slope, because the input must
-pass the crossing by a fixed amount before o1 has fallen far enough. The MIM
-filter capacitors on the ramp's
-gate lines (unbuilt:filter_caps) are the remedy, and the same drift bends the
-transfer curve of the whole converter.
+With the MIM filter units on the ramp's gate lines, the spread at ff is
+2.7 ps. Before them it was 22.5 ps, because the p cascode line pcas rose by
+51 mV over a 2.4 V start, both ramp currents fell by about 1 % over the
+conversion, and the comparator's delay moved by about 9 ps for each 1 % of
+slope at the crossing. Now the row misses at ss, where the delays grow
+steadily with the start, from 7.986 ns to 8.038 ns, and at the hot
+crossings (doc/crossings.rst). On the extracted cells at ss, the slope of
+B_N at the crossing is 1.3 % lower after the 2.4 V start than after the
+0.4 V start, and that of B_P 0.15 % higher. On the schematics at ss the
+spread is 30.1 ps, 29.4 ps with an ideal 10 uA on ICMP in place of vtc_bias,
+30.4 ps with outn 0.1 V lower, and 29.7 ps with ideal steering switches on
+the ramp's older core, so neither vtc_bias nor the steering switches set
+it. The cause is open, and the row is listed in signoff/pending.
 
 The static current is 140 uA, the ICMP diode, the tail and the gain-stage
 sink, which the budget counts against row supply_current. Before the

@@ -950,7 +950,7 @@ def test_current_lines_take_the_steering_levels_and_idly(inputs):
 
 def toml_rows():
     spec = budget.read_spec()
-    return {name: row for name, row in spec.rows.items() if name.startswith("steer_")}
+    return {name: row for name, row in spec.rows.items() if name.startswith(("steer_", "ramp_drain_bow_"))}
 
 
 def test_steer_rows_are_the_budget_bounds(inputs):

@@ -763,7 +763,8 @@ class Budget:
 
         # A quadratic part q A^2 on the start moves the time by half of it at
         # twice the input frequency, against a fundamental of A
-        # - a drain step's part moves B by C_d / C_H of it
+        # - a drain step's part moves B by C_d / C_H of it, and so does the
+        #   bow of the drain's DC level over B's swing
         # - a cascode line's part moves the current by 1 / V_A a volt over
         #   the whole ramp, whose middle lasts pedestal / half swing times
         #   the fundamental's peak
@@ -774,6 +775,7 @@ class Budget:
             bounds[f"steer_hd2_{half}"] = ("max", 20 * math.log10(allowance), "dBc")
             curve = 2 * design.amplitude * allowance * hold / design.drain_capacitance[half]
             bounds[f"steer_step_curve_{half}"] = ("max", curve / 1e-3, "mV")
+            bounds[f"ramp_drain_bow_{half}"] = ("max", curve / 1e-3, "mV")
         for half, line in (("p", "pcas"), ("n", "ncas")):
             curve = 2 * design.half_swing / design.pedestal * design.early_voltage[half] * allowance
             bounds[f"steer_{line}_curve"] = ("max", curve / 1e-3, "mV")
