@@ -177,26 +177,27 @@ Mismatch run
 
 The budget's current-ratio sigma of each mirror chain is held against the
 bench benches/currents.sp, which measures both ramp currents of the extracted
-vtc_ramp with OUTP at 1.1 V and OUTN at 1.9 V and IBIAS from an ideal 10 uA
-source. ``signoff run`` runs it on 30 seeds at tt for rows ramp_source_gain_mc
+vtc_ramp with START high, BP at 1.1 V, BN at 1.9 V and IBIAS from an ideal
+10 uA source. ``signoff run`` runs it on 30 seeds at tt for rows ramp_source_gain_mc
 and ramp_sink_gain_mc, and ``make test`` then fails if either sigma lies more
 than 30 % from the budget's.
 
 =========================  ========  ===========================  ============================
 Chain                      Budget    ``signoff run``, 30 seeds    ``signoff sim``, 300 seeds
 =========================  ========  ===========================  ============================
-OUTP / IBIAS (p chain)     0.356 %   0.447 %                      0.386 %
-OUTN / IBIAS (n chain)     0.183 %   0.201 %                      0.184 %
-OUTP against OUTN          0.323 %   0.394 %                      0.347 %
+BP / IBIAS (p chain)       0.356 %   0.448 %                      0.386 %
+BN / IBIAS (n chain)       0.183 %   0.221 %                      0.184 %
+BP against BN              0.323 %   0.354 %                      0.347 %
 =========================  ========  ===========================  ============================
 
 The comparator's offset sigma is held against row comparator_offset the same
 way. On 30 seeds of the extracted vtc_comparator, ``signoff run`` read
 1.456 mV, and the budget's 1.242 mV lies 15 % below it.
 
-The 300-seed column comes from
-``signoff sim signoff/vtc.toml currents --samples 300``, which is not part of
-CI. The 30 fixed seeds of CI read the p chain 20 % above the budget, and the
+The 30-seed column is from ``signoff run signoff/vtc.toml`` on the tree of
+the commit that brought the steering switches. The 300-seed column comes from
+``signoff sim signoff/vtc.toml currents --samples 300``, on the cell before
+the steering switches, and is not part of CI. The 30 fixed seeds of CI read the p chain 26 % above the budget, and the
 300 seeds 8 % above it, so most of that spread is the sampling error of a
 30-seed sigma (about 13 %).
 

@@ -98,10 +98,9 @@ Slope mismatch
 --------------
 
 The slope bench (benches/slope.sp) runs the extracted vtc_ramp and the
-extracted vtc_hold in the same mismatch sample. The ramp cell has OUTP held at
-1.1 V and OUTN at 1.9 V. IBIAS is an ideal 10 uA, as the chip's bias
-generator supplies it, and a source holds IBOUT at VDD - 1.5 V in place of
-vtc_bias, which is not built yet. An AC analysis at 1 MHz drives BP and BN in antiphase with both T
+extracted vtc_hold in the same mismatch sample. The ramp cell has START high,
+BP held at 1.1 V and BN at 1.9 V. IBIAS is an ideal 10 uA, as the chip's
+bias generator supplies it, and IBOUT runs into the extracted vtc_bias. An AC analysis at 1 MHz drives BP and BN in antiphase with both T
 plates held, and reads each half's capacitance from its current. The post
 script benches/slope.py divides each current by its capacitance and prints
 mismatch_pct, 100 x (S_P - S_N) / ((S_P + S_N) / 2).

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from bench_runner import FIGURE, run_bench, run_deck
-from cases.bias_bench_cases import COMPARATOR, bias
+from cases.bias_bench_cases import bias
 from cases.comparator_bench_cases import STEER_LAG, hold
 from cases.steer_bench_cases import STARTS_N, STARTS_P, TIME_N, TIME_P, conversions, line, log, ramp
 
@@ -238,7 +238,7 @@ def test_missing_input_fails(tmp_path, arguments, environment, message):
 # Deck on stand-in cells
 
 def cells(**values):
-    return ramp(**values) + bias() + hold(HOLD, HOLD) + COMPARATOR
+    return ramp(**values) + bias() + hold(HOLD, HOLD)
 
 
 def run_steer(tmp_path, cell, step=None):
@@ -372,9 +372,9 @@ def test_step_curves_read_back_the_stand_in(tmp_path):
     assert figures["step_n_mv"] == pytest.approx(1e3 * max(steps_n), abs=0.01)
 
 
-@pytest.mark.parametrize("missing", ["vtc_ramp", "vtc_bias", "vtc_hold", "vtc_comparator"])
+@pytest.mark.parametrize("missing", ["vtc_ramp", "vtc_bias", "vtc_hold"])
 def test_missing_cell_fails(tmp_path, missing):
-    parts = {"vtc_ramp": ramp(), "vtc_bias": bias(), "vtc_hold": hold(HOLD, HOLD), "vtc_comparator": COMPARATOR}
+    parts = {"vtc_ramp": ramp(), "vtc_bias": bias(), "vtc_hold": hold(HOLD, HOLD)}
     parts[missing] = ""
     result, _ = run_bench(tmp_path, BENCH, "".join(parts.values()))
     assert "steer 1 " not in result.stdout
