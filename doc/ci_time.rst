@@ -52,3 +52,34 @@ total       110   4491     601      chain at ff
 The benches take 74.9 CPU minutes of the budget of 100. The chain bench is
 half of it, and it is retired once the fft bench runs on the whole
 converter, which will need at least as much.
+
+With the steering switches and vtc_bias
+---------------------------------------
+
+A ``.ci/run`` on a clean clone of commit 2014d39, with an empty HOME, on
+eight cores, took 18 min 9 s of wall time and 83.8 min of user CPU, of
+which ``signoff run`` took 971 s. It was not repeated on two cores. The
+benches' runs, as ``make test`` printed them:
+
+==========  ====  =======  =======  ===========
+Bench       Runs  Total s  Longest  Longest run
+==========  ====  =======  =======  ===========
+chain       4     2326     605      ff
+offset      30    692      36       tt sample 8
+delay       4     684      176      tt
+track       4     511      131      ff
+bias        4     144      38       tt
+ramp        4     85       23       tt
+steer       4     84       22       ss_cold
+slope       30    25       1.0      tt sample 9
+currents    30    14       0.6      tt sample 26
+switch_ron  4     12       3.2      ff
+total       118   4576     605      chain at ff
+==========  ====  =======  =======  ===========
+
+The benches take 76.3 CPU minutes of the budget of 100. The faults add
+120 s of wall time, one run at a time, the largest the ramp bench at four
+corners for rail_n_steering. The steer bench holds its cost down by
+converting 15 warm-up periods and five measured ones, with ICMP into a
+source in place of the comparator. With 25 warm-up periods and the
+extracted comparator, a run took 278 s at ff against 22 s now.

@@ -13,7 +13,7 @@ From the top of the repository, run:
 
 `make` sets up a virtual environment in .venv, builds every layout and netlist, and prints where they are. The layouts are written to build/gds/, and the extracted netlists to build/extracted/. The schematics are the files in cells/.
 
-`make test` runs the unit tests and then `signoff run signoff/vtc.toml`, which judges the converter's cells. Only SIGNOFF PASS on the last line of its output means that they are signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, one row per line with its reason and best figure. CI prints that list just before it runs `make test`. SIGNOFF FAIL makes `make test` fail. After the sign-off, `make test` prints the time that each bench's runs took (`python -m vtc.run_times`), then the sizing budget with the run's figures, and fails if a budget line misses its bound. A whole CI run (`.ci/run`) took 14 min 39 s on eight cores and 41 min 6 s on two, nearly all of it in the sign-off's simulations, and doc/ci_time.rst gives the time of each bench.
+`make test` runs the unit tests and then `signoff run signoff/vtc.toml`, which judges the converter's cells. Only SIGNOFF PASS on the last line of its output means that they are signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, one row per line with its reason and best figure. CI prints that list just before it runs `make test`. SIGNOFF FAIL makes `make test` fail. After the sign-off, `make test` prints the time that each bench's runs took (`python -m vtc.run_times`), then the sizing budget with the run's figures, and fails if a budget line misses its bound. A whole CI run (`.ci/run`) took 18 min 9 s on eight cores with the steering switches and vtc_bias in the benches, and 41 min 6 s on two before them, nearly all of it in the sign-off's simulations, and doc/ci_time.rst gives the time of each bench.
 
 `make crossings` runs each cell's shortest benches once at the crossings of the operating range that the signed-off corners leave out (signoff/crossings.toml), and leaves their output in build/crossings/. It is not part of CI, and doc/crossings.rst gives its results.
 
