@@ -81,15 +81,22 @@ let drain_bow_n_mv = 1e3*abs(drain[20] - (drain[10] + drain[30])/2)
 let drain_spread_n_mv = 1e3*(vecmax(drain[10,30]) - vecmin(drain[10,30]))
 print drain_bow_n_mv drain_spread_n_mv
 
-* lower IBOUT below the bias cell's diode with the series source, and read
-* the current while IBOUT is within 0.9 V to VDD - 1 V
-dc vb 0 2.5 0.05
+* Move IBOUT from 1.5 V above the bias cell's diode to 2.5 V below it with
+* the series source, and read the current while IBOUT is within 0.9 V to
+* VDD - 1 V. Print the figures only when the sweep reached both ends.
+dc vb -1.5 2.5 0.05
 let inside = (v(ibout_r) ge 0.9 - 1e-6) * (v(ibout_r) le v(VDD) - 1.0 + 1e-6)
 let bias_low_ua = vecmin(i(vb)*inside + (1 - inside))*1e6
 let bias_high_ua = vecmax(i(vb)*inside)*1e6
 let ibout_low_v = vecmin(v(ibout_r)*inside + 10*(1 - inside))
 let ibout_high_v = vecmax(v(ibout_r)*inside)
-print bias_low_ua bias_high_ua ibout_low_v ibout_high_v
+let ibout_top_v = v(VDD)[0] - 1.0
+print ibout_low_v ibout_high_v ibout_top_v
+if ibout_low_v < 0.95 & ibout_high_v > ibout_top_v - 0.05
+  print bias_low_ua bias_high_ua
+else
+  echo "Error: the IBOUT sweep did not reach 0.9 V and VDD - 1 V"
+end
 
 * ramp the supply and IBIAS up together from zero, so the loop must start by itself
 tran $&step 40u 0 $&step uic

@@ -2,10 +2,10 @@
 """Ramp slope mismatch of the two halves"""
 
 import math
-import os
 import re
 import sys
-from pathlib import Path
+
+from run_log import log_path
 
 NAMES = ("source_ua", "sink_ua", "cap_p_ff", "cap_n_ff")
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
@@ -14,18 +14,6 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 class SlopeError(Exception):
     pass
-
-
-def log_path(arguments):
-    """Return the file named on the command line, or the run's own log."""
-    if len(arguments) > 1:
-        raise SlopeError(f"expected at most one file, got {len(arguments)}")
-    if arguments:
-        return Path(arguments[0])
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SlopeError("no file given and SIGNOFF_DIR is not set")
-    return Path(folder) / "run.log"
 
 
 def read_figures(path):
@@ -67,7 +55,7 @@ def slopes(figures):
 
 def main(arguments):
     try:
-        path = log_path(arguments)
+        path = log_path(arguments, SlopeError)
         figures = read_figures(path)
     except SlopeError as error:
         print(f"slope: {error}", file=sys.stderr)

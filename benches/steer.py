@@ -2,12 +2,13 @@
 """Steered-ramp figures of the steer bench"""
 
 import math
-import os
 import re
 import sys
-from pathlib import Path
+
+from run_log import log_path
 
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
 # Starts in V, times in ps, steps and line excursions in mV, currents in nA
 FIELDS = ("start_p", "start_n", "time_p", "time_n", "step_p", "step_n", "pcas", "ncas", "ibout", "icmp")
 HALVES = ("p", "n")
@@ -19,18 +20,6 @@ AMPLITUDE = 0.5
 
 class SteerError(Exception):
     pass
-
-
-def log_path(arguments):
-    """Return the file named on the command line, or the run's own log."""
-    if len(arguments) > 1:
-        raise SteerError(f"expected at most one file, got {len(arguments)}")
-    if arguments:
-        return Path(arguments[0])
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SteerError("no file given and SIGNOFF_DIR is not set")
-    return Path(folder) / "run.log"
 
 
 def read_conversions(path):
@@ -126,7 +115,7 @@ def figures(conversions):
 
 def main(arguments):
     try:
-        path = log_path(arguments)
+        path = log_path(arguments, SteerError)
         conversions = read_conversions(path)
         print(f"steer: read {len(conversions)} conversions from {path}", file=sys.stderr)
         result = figures(conversions)

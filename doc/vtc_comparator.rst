@@ -150,13 +150,14 @@ With the MIM filter units on the ramp's gate lines, the spread at ff is
 conversion, and the comparator's delay moved by about 9 ps for each 1 % of
 slope at the crossing. Now the row misses at ss, where the delays grow
 steadily with the start, from 7.986 ns to 8.038 ns, and at the hot
-crossings (doc/crossings.rst). On the extracted cells at ss, the slope of
-B_N at the crossing is 1.3 % lower after the 2.4 V start than after the
-0.4 V start, and that of B_P 0.15 % higher. On the schematics at ss the
-spread is 30.1 ps, 29.4 ps with an ideal 10 uA on ICMP in place of vtc_bias,
-30.4 ps with outn 0.1 V lower, and 29.7 ps with ideal steering switches on
-the ramp's older core, so neither vtc_bias nor the steering switches set
-it. The cause is open, and the row is listed in signoff/pending.
+crossings (doc/crossings.rst). These probes ran on the version of the
+ramp with three MIM units on gn, whose spread at ss was the same 52 ps. On
+its extracted cells at ss, the slope of B_N at the crossing is 1.3 % lower
+after the 2.4 V start than after the 0.4 V start, and that of B_P 0.15 %
+higher. On its schematics at ss the spread is 30.1 ps, 29.4 ps with an
+ideal 10 uA on ICMP in place of vtc_bias, 30.4 ps with outn 0.1 V lower,
+and 29.7 ps with ideal steering switches on the ramp's older core, so
+neither vtc_bias nor the steering switches set it. The cause is open, and the row is listed in signoff/pending.
 
 The static current is 140 uA, the ICMP diode, the tail and the gain-stage
 sink, which the budget counts against row supply_current. Before the

@@ -202,9 +202,9 @@ Results
 The ramp bench (benches/ramp.sp) holds START high, DUMP at 1.65 V, BP at
 1.1 V and BN at 1.9 V, and puts IBOUT into the extracted vtc_bias through a
 series source. It sweeps each output over the swing of its hold node, reads
-how outp and outn follow it, lowers IBOUT from the diode of vtc_bias to 0.9 V
-with the series source, and ramps the supply up from zero twice: once with
-IBIAS, and once with IBIAS 20 us late. Its IBIAS source fades out within 50 mV of
+how outp and outn follow it, moves IBOUT over 0.9 V to VDD - 1 V with the
+series source, and ramps the supply up from zero twice: once with IBIAS,
+and once with IBIAS 20 us late. Its IBIAS source fades out within 50 mV of
 VDD - 0.3 V, as a p-channel mirror output of the bias generator would, so the
 start-up device must work without an unlimited compliance. The project's rows
 on the bench are in signoff/vtc.toml. They are judged at the three corners of
@@ -217,8 +217,12 @@ drain_bow and drain_spread read how the DC level of outp follows B_P from
 0.3 V to 1.3 V, and of outn B_N from 1.7 V to 2.7 V. The bow from the line
 through the ends is the quadratic part that could bend the transfer curve,
 and its rows share the bound of steer_step_curve (doc/budget.rst). The
-compliance sweep lowers IBOUT from the diode of vtc_bias, whose level is
-ibout_high_v, to 0.9 V.
+compliance sweep moves IBOUT in 50 mV steps from 1.5 V above the diode of
+vtc_bias to 2.5 V below it, and bias_low_ua and bias_high_ua are printed
+only when its points inside 0.9 V to VDD - 1 V come within 50 mV of both
+ends. The IBOUT figures are from ``signoff sim signoff/vtc.toml ramp`` on the
+extracted cells after that sweep was widened, and ibout_high_v is its
+highest point.
 
 =====================  ========  ========  ========  ========  ==============
 Figure                 tt        ss        ff        ss_cold   Row
@@ -234,8 +238,8 @@ drain_bow_n_mv         1.65      2.06      1.01      1.20      12.3 or less
 drain_spread_n_mv      8.4       10.0      6.0       6.4
 bias_ua                10.001    10.000    10.001    10.000    9.8 to 10.2
 bias_low_ua            9.998     9.997     9.999     9.999     9.8 or more
-bias_high_ua           10.001    10.001    10.001    10.000    10.2 or less
-ibout_high_v           1.93      1.64      2.21      1.52
+bias_high_ua           10.001    10.001    10.001    10.001    10.2 or less
+ibout_high_v           2.28      1.99      2.56      1.97
 start_source_ua        50.01     50.00     50.01     50.00     49 or more
 start_sink_ua          50.00     50.00     50.00     50.00     49 or more
 late_source_ua         50.00     49.98     50.01     50.00     49 or more
@@ -302,8 +306,8 @@ icmp_na                10.0      7.8       13.6      13.1
 icmp_curve_na          0.20      0.31      0.21      0.49      15.5 or less
 =====================  ========  ========  ========  ========  ==============
 
-Every row holds at every corner. The p half is closest at ss and ff, where
-the pumped gp moves outp during the conversion. The drain steps at START by
+Every row holds at every corner, and the p half is closest at ss and ff.
+The drain steps at START by
 about -36 mV on the p side and -32 mV on the n side, almost all of it the
 same for every start: the input-following part is the spread, 26 mV to
 32 mV on the p side, nearly linear in the start, and 5 mV to 6 mV on the n

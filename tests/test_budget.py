@@ -844,9 +844,10 @@ print unit_ff
     assert figures["unit_ff"] == pytest.approx(kit.unit_capacitance(side, cap) * 1e15, rel=1e-3)
 
 
-def test_effective_overdrive_against_the_operating_point(tmp_path):
+def ramp_deck(title, control, probes=""):
+    """A deck of the vtc_ramp schematic at tt, START high and the outputs held where the slope is measured."""
     library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    deck = f"""* vtc_ramp operating point at tt
+    return f"""* {title}
 .lib {library} tt
 .include {budget.SCHEMATIC}
 Vdd VDD 0 3.3
@@ -857,14 +858,18 @@ Vb ibout 0 1.8
 Vstart start 0 3.3
 Vdump dump 0 1.65
 X1 VDD 0 ibias bp bn ibout start dump vtc_ramp
-.control
-op
+{probes}.control
+{control}.endc
+.end
+"""
+
+
+def test_effective_overdrive_against_the_operating_point(tmp_path):
+    deck = ramp_deck("vtc_ramp operating point at tt", """op
 let n_overdrive = 2*@m.x1.xmnr1.msky130_fd_pr__nfet_g5v0d10v5[id]/@m.x1.xmnr1.msky130_fd_pr__nfet_g5v0d10v5[gm]
 let p_overdrive = 2*@m.x1.xmpr1.msky130_fd_pr__pfet_g5v0d10v5[id]/@m.x1.xmpr1.msky130_fd_pr__pfet_g5v0d10v5[gm]
 print n_overdrive p_overdrive
-.endc
-.end
-"""
+""")
     _, figures = run_deck(tmp_path, "deck.sp", deck)
     overdrive = Design().effective_overdrive
     assert abs(figures["n_overdrive"]) == pytest.approx(overdrive["nfet"], rel=0.01)
@@ -889,6 +894,142 @@ print gm_ratio current_ua
 .endc
 .end
 """
+    _, figures = run_deck(tmp_path, "deck.sp", deck)
+    design = Design()
+    comparator = budget.read_comparator()
+    assert figures["gm_ratio"] == pytest.approx(design.load_gm_ratio, rel=0.02)
+
+    # The mirror ratio leaves out the channel-length modulation of the tail and gain stage
+    assert figures["current_ua"] == pytest.approx(comparator.current * 1e6, rel=0.03)
+
+
+# vtc_bias and the steered ramp
+
+def test_bias_ratios_from_the_schematic():
+    ratios = budget.read_bias()
+    print(ratios)
+    assert ratios == {"ICMP": pytest.approx(1.0), "IDLY": pytest.approx(1.0)}
+
+
+@pytest.mark.parametrize("old, new, ratio", [
+    ("XMC1 ICMP pgc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4",
+     "XMC1 ICMP pgc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4", ("ICMP", 1.25)),
+    ("XMD1 IBOUT IBOUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4",
+     "XMD1 IBOUT IBOUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2", ("IDLY", 0.8)),
+])
+def test_bias_ratio_follows_a_changed_device(tmp_path, old, new, ratio):
+    path = tmp_path / "vtc_bias.spice"
+    text = budget.BIAS.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    net, value = ratio
+    assert budget.read_bias(path)[net] == pytest.approx(value)
+
+
+def test_bias_without_an_output_fails(tmp_path):
+    path = tmp_path / "vtc_bias.spice"
+    lines = [line for line in budget.BIAS.read_text().splitlines() if not line.startswith("XMO")]
+    path.write_text("\n".join(lines))
+    with pytest.raises(BudgetError, match="IDLY"):
+        budget.read_bias(path)
+    assert budget.main(["--bias", str(path)]) == 2
+
+
+def test_missing_bias_schematic_fails(tmp_path):
+    with pytest.raises(BudgetError, match="missing|cannot"):
+        budget.read_bias(tmp_path / "absent.spice")
+
+
+def test_filter_capacitors_are_not_mirror_devices(inputs):
+    _, _, mirrors = inputs
+    assert ("nfet", "gp") in mirrors and ("pfet", "gna") in mirrors
+    assert not any(drain in ("IBIAS", "VDD", "VSS") and kind == "nfet" and drain == "VSS" for kind, drain in mirrors)
+
+
+def test_current_lines_take_the_steering_levels_and_idly(inputs):
+    lines = lines_of(*inputs)
+    assert lines["  p steering on level, gp"].value == pytest.approx(5e-6)
+    assert lines["  n steering on level, gn"].value == pytest.approx(2.5e-6)
+    assert lines["  delay stage source, IDLY"].value == pytest.approx(10e-6)
+
+
+def toml_rows():
+    spec = budget.read_spec()
+    return {name: row for name, row in spec.rows.items() if name.startswith(("steer_", "ramp_drain_bow_"))}
+
+
+def test_steer_rows_are_the_budget_bounds(inputs):
+    bounds = Budget(*inputs).steer_bounds()
+    rows = toml_rows()
+    assert sorted(rows) == sorted(bounds)
+    for name, (sense, value, unit) in bounds.items():
+        print(name, sense, value, unit, rows[name].get(sense))
+        assert rows[name]["unit"] == unit
+        assert rows[name][sense] == budget.written_bound(value, sense)
+
+
+def test_steer_allowance_against_hand_calculation(inputs):
+    # 60 dB leaves 1e-6 of the signal's power, the rout line at 8 Mohm and
+    # 50 uA gives (0.5 / (4 x 50 uA x 8 Mohm))^2 and the coupling line 1e-7
+    rout = (0.5 / (4 * 50e-6 * 8e6)) ** 2
+    expected = math.sqrt(1e-6 - rout - 1e-7) / 2
+    assert Budget(*inputs).steer_allowance() == pytest.approx(expected, rel=1e-9)
+    assert 20 * math.log10(expected) == pytest.approx(-66.98, abs=0.01)
+
+
+def test_step_bound_against_hand_calculation(inputs):
+    # 1 V x allowance x C_H / C_d, with the least C_H of the corners
+    plan = Budget(*inputs)
+    hold = min(plan.hold(corner) for corner in plan.spec.corners)
+    for half in ("p", "n"):
+        expected = 1.0 * plan.steer_allowance() * hold / plan.design.drain_capacitance[half] / 1e-3
+        assert plan.steer_bounds()[f"steer_step_curve_{half}"][1] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("larger", ["p", "n"])
+def test_larger_drain_capacitance_tightens_its_half_alone(inputs, larger):
+    plan = Budget(*inputs)
+    doubled = dict(plan.design.drain_capacitance)
+    doubled[larger] *= 2
+    changed = Budget(*inputs, dataclasses.replace(plan.design, drain_capacitance=doubled))
+    other = "n" if larger == "p" else "p"
+    assert changed.steer_bounds()[f"steer_step_curve_{larger}"][1] == \
+        pytest.approx(plan.steer_bounds()[f"steer_step_curve_{larger}"][1] / 2)
+    assert changed.steer_bounds()[f"steer_step_curve_{other}"] == plan.steer_bounds()[f"steer_step_curve_{other}"]
+
+
+def test_no_room_under_the_sfdr_row_fails(inputs):
+    plan = Budget(*inputs, dataclasses.replace(Design(), coupling_hd2=-59.0))
+    with pytest.raises(BudgetError, match="no room"):
+        plan.steer_bounds()
+
+
+@pytest.mark.parametrize("value, sense, written", [
+    (-66.98, "max", -67.0), (3.016, "max", 3.01), (5.438, "max", 5.43), (9.811, "min", 9.82),
+    (-66.91, "min", -66.9), (0.012345, "max", 0.0123),
+])
+def test_written_bound_rounds_toward_the_tighter_side(value, sense, written):
+    assert budget.written_bound(value, sense) == written
+
+
+@pytest.mark.parametrize("value", [0.0, math.inf, math.nan])
+def test_unwritable_bound_fails(value):
+    with pytest.raises(BudgetError):
+        budget.written_bound(value, "max")
+
+
+def test_drain_capacitance_and_early_voltage_against_the_operating_point(tmp_path):
+    # The budget adds the extracted wiring, 102 fF on outp and 40 fF on outn,
+    # to the devices' capacitance that this AC run reads
+    deck = ramp_deck("vtc_ramp outp and outn capacitance at tt", """op
+let p_early = @m.x1.xmps1.msky130_fd_pr__pfet_g5v0d10v5[id]/@m.x1.xmps1.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let n_early = @m.x1.xmns1.msky130_fd_pr__nfet_g5v0d10v5[id]/@m.x1.xmns1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+print p_early n_early
+ac lin 1 10meg 10meg
+let p_drain_ff = 1e15*imag(1/v(x1.outp))/(2*pi*10e6)
+let n_drain_ff = 1e15*imag(1/v(x1.outn))/(2*pi*10e6)
+print p_drain_ff n_drain_ff
+""", probes="Iap 0 x1.outp dc 0 ac 1\nIan 0 x1.outn dc 0 ac 1\n")
     _, figures = run_deck(tmp_path, "deck.sp", deck)
     design = Design()
     comparator = budget.read_comparator()

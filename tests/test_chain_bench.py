@@ -1,13 +1,12 @@
 """Chain bench measurement tests"""
 
-import importlib.util
 import math
 import re
 from pathlib import Path
 
 import pytest
 
-from bench_runner import run_deck
+from bench_runner import load_script, run_deck
 from cases.bias_bench_cases import bias
 from cases.chain_bench_cases import comparator_stuck_between, drifting_comparator
 from cases.comparator_bench_cases import STEER_LAG, comparator, hold, ramp
@@ -53,14 +52,7 @@ CONVERSION = re.compile(r"conversion (\d+) (\S+)")
 RECORD = re.compile(r"record (\d+) (\d+)")
 
 
-def load_study():
-    spec = importlib.util.spec_from_file_location("chain_study", STUDY)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-study = load_study()
+study = load_script(STUDY)
 
 
 def cells(comparator_cell=None):

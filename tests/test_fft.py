@@ -1,13 +1,10 @@
 """FFT post script tests"""
 
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-from bench_runner import FIGURE
+from bench_runner import run_script
 from cases.fft_cases import RECORDS, fit_sfdr, harmonic_bin, log, parse, times
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,22 +15,9 @@ NAMES = ("sfdr_db", "hd2_db", "hd3_db", "spur_order")
 
 def run_post(tmp_path, text=None, arguments=None, environment=None, name="track"):
     """Run the post script on a log and return its result and the figures it printed, less the name."""
-    if text is not None:
-        (tmp_path / "run.log").write_text(text)
-    if arguments is None:
-        arguments = [name, str(tmp_path / "run.log")]
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    env.update(environment or {})
-
-    print(f"running fft.py {' '.join(arguments)}")
-    result = subprocess.run([sys.executable, str(POST), *arguments], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match[1].startswith(f"{name}_"):
-            figures[match[1][len(name) + 1:]] = float(match[2])
-    print(result.stderr.strip(), figures)
+    arguments = [name, str(tmp_path / "run.log")] if arguments is None else arguments
+    result, printed = run_script(tmp_path, POST, arguments, text, environment)
+    figures = {key[len(name) + 1:]: value for key, value in printed.items() if key.startswith(f"{name}_")}
     return result, figures
 
 

@@ -71,16 +71,29 @@ def test_mismatch_sign(tmp_path, source, sink, sign):
 
 
 @pytest.mark.parametrize("knee", [0.85, 1.2])
-def test_bias_current_is_read_down_to_0_9_v(tmp_path, knee):
-    # The sweep lowers IBOUT in 50 mV steps from the diode's level, so its
-    # last point inside the window lies within 50 mV above 0.9 V. A knee
-    # below 0.9 V never shows, and one at 1.2 V takes 1 uA a volt below it.
+def test_bias_current_is_read_from_0_9_v_to_vdd_less_1_v(tmp_path, knee):
+    # The sweep moves IBOUT in 50 mV steps from 1.5 V above the diode's level
+    # (1.8 V) to 2.5 V below it, so its last points inside the window lie
+    # within 50 mV of 0.9 V and of VDD - 1 V. A knee below 0.9 V never
+    # shows, and one at 1.2 V takes 1 uA a volt below it.
     _, figures = run_bench(tmp_path, stub(bias_knee=knee))
     lowest = figures["ibout_low_v"]
-    assert figures["ibout_high_v"] == pytest.approx(3.3 - 1.5, abs=1e-3)
+    assert 2.25 < figures["ibout_high_v"] <= 2.3
     assert 0.9 <= lowest < 0.95
     assert figures["bias_low_ua"] == pytest.approx(10 - max(0, knee - lowest), rel=1e-4)
     assert figures["bias_high_ua"] == pytest.approx(10, rel=1e-4)
+
+
+def test_sweep_short_of_vdd_less_1_v_prints_no_bias_figure(tmp_path):
+    # A diode that sits 3 V below VDD leaves IBOUT at most 1.8 V, short of 2.3 V
+    diode = "Bdiode diode IBOUT I = 10u*pow(max(0, v(diode, IBOUT) - 0.8)/0.7, 2)"
+    low = bias()
+    assert diode in low
+    result, figures = run_bench(tmp_path, stub(), bias_cell=low.replace(diode, diode.replace("- 0.8)", "- 2.3)")))
+    assert figures["ibout_high_v"] < 2.25
+    assert "bias_low_ua" not in figures and "bias_high_ua" not in figures
+    assert "did not reach" in result.stdout
+    assert figures["source_ua"] == pytest.approx(50, rel=1e-4)
 
 
 def test_missing_bias_cell_prints_no_figure(tmp_path):

@@ -1,15 +1,12 @@
 """Slope bench and post script tests"""
 
-import os
 import re
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from bench_runner import FIGURE, run_bench
+from bench_runner import run_bench, run_script
 from cases.bias_bench_cases import bias
 from cases.ramp_bench_cases import stub
 from cases.slope_bench_cases import hold, log
@@ -27,24 +24,8 @@ def row(name):
 
 def run_post(tmp_path, text=None, arguments=None, environment=None):
     """Run the post script on a log and return its result and the figures it printed."""
-    if text is not None:
-        (tmp_path / "run.log").write_text(text)
-    if arguments is None:
-        arguments = [str(tmp_path / "run.log")]
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    env.update(environment or {})
-
-    print(f"running slope.py {' '.join(arguments)}")
-    result = subprocess.run([sys.executable, str(POST), *arguments], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
-    print(result.stderr.strip(), figures)
-    return result, figures
-
+    arguments = [str(tmp_path / "run.log")] if arguments is None else arguments
+    return run_script(tmp_path, POST, arguments, text, environment)
 
 # Post script
 

@@ -1,16 +1,12 @@
 """Steer bench and post script tests"""
 
-import importlib.util
 import math
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-from bench_runner import FIGURE, run_bench, run_deck
+from bench_runner import load_script, run_bench, run_deck, run_script
 from cases.bias_bench_cases import bias
 from cases.comparator_bench_cases import STEER_LAG, hold
 from cases.steer_bench_cases import STARTS_N, STARTS_P, TIME_N, TIME_P, conversions, line, log, ramp
@@ -36,35 +32,13 @@ OFFSET = STEER_LAG
 READ = 5e-9
 
 
-def load_post():
-    spec = importlib.util.spec_from_file_location("steer", POST)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-steer = load_post()
+steer = load_script(POST)
 
 
 def run_post(tmp_path, text=None, arguments=None, environment=None):
     """Run the post script on a log and return its result and the figures it printed."""
-    if text is not None:
-        (tmp_path / "run.log").write_text(text)
-    if arguments is None:
-        arguments = [str(tmp_path / "run.log")]
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    env.update(environment or {})
-
-    print(f"running steer.py {' '.join(arguments)}")
-    result = subprocess.run([sys.executable, str(POST), *arguments], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=60)
-    figures = {}
-    for text_line in result.stdout.splitlines():
-        match = FIGURE.match(text_line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
-    print(result.stderr.strip(), figures)
-    return result, figures
+    arguments = [str(tmp_path / "run.log")] if arguments is None else arguments
+    return run_script(tmp_path, POST, arguments, text, environment)
 
 
 def hd2(curve, slope):

@@ -756,7 +756,7 @@ class Budget:
         return math.sqrt(room) / 2
 
     def steer_bounds(self):
-        """Bounds of the steer bench's rows, as {row: (sense, value in the row's unit, unit)}."""
+        """Bounds of the steer bench's rows and the ramp bench's drain bows, as {row: (sense, value, unit)}."""
         design, corners = self.design, self.spec.corners
         allowance = self.steer_allowance()
         hold = min(self.hold(corner) for corner in corners)

@@ -1,7 +1,5 @@
 """vtc_comparator layout"""
 
-from dataclasses import dataclass
-
 import gdstk
 
 from fogmatch.mirror import EDGE_MARGIN, mirror
@@ -11,11 +9,19 @@ from fogmatch.ring import DEVICE_GAP, guard_ring, walls
 from fogmatch.route import horizontal, label, vertical, via_stack
 from fogmatch.shapes import Box, Placement, around, placed, rect
 from fogmatch.tech import RULES, snap
-from vtc.ramp import check_channel
+from vtc.rows import (
+    DEVICE_SPACING,
+    GATE_REACH,
+    RING_GAP,
+    RING_WIDTH,
+    TIE,
+    Block,
+    check_channel,
+    gate_pin,
+    region_pins,
+)
 
 NAME = "vtc_comparator"
-RING_WIDTH = 0.6
-TIE = DEVICE_GAP + RING_WIDTH / 2
 
 # Bias mirror from the ICMP diode, four 2.5 um x 1 um fingers to a 10 uA unit
 BIAS_UNITS = {"ICMP": [2.5], "tail": [2.5] * 10, "o2": [2.5] * 3}
@@ -37,15 +43,6 @@ P_DEVICES = [
     ("pfet", 4.0, 0.5, 1, "o3", "STOP"),
 ]
 
-# Gap between the diffusions of two single devices, so their met3 pins clear each other
-DEVICE_SPACING = 2.0
-
-# A gate pin sits this far left of its strap
-GATE_REACH = 1.0
-
-# Gap between the outer edges of two guard rings on one side
-RING_GAP = 1.0
-
 # Channel tracks from the n side up, the n side's own nets first
 CHANNEL = ["INP", "INN", "ICMP", "tail", "a", "o1", "o2", "o3", "STOP"]
 CHANNEL_PITCH = 0.8
@@ -54,39 +51,6 @@ PORTS = ["ICMP", "INP", "INN", "STOP"]
 
 # Nets whose wiring capacitance sets the delay
 FAST_NETS = ["o1", "a"]
-
-
-@dataclass
-class Block:
-    cell: gdstk.Cell
-    ring: Box
-    pins: dict
-    edge: float
-
-
-def gate_pin(cell, strap, edge):
-    """Take a gate out left of its strap and up on met3 to the edge."""
-    gate_x = snap(strap.x0 - GATE_REACH)
-    gate_y = snap(strap.center[1])
-    rect(cell, "met1", Box(gate_x - 0.2, strap.y0, strap.x0, strap.y1))
-    via_stack(cell, gate_x, gate_y, "met1", "met3")
-    return vertical(cell, "met3", gate_x, gate_y - 0.2, edge)
-
-
-def region_pins(cell, regions, edge, pins):
-    """Take each (region, net) up from the middle of its strip on met3 to the edge."""
-    for region, net in regions:
-        y = snap(region.strip.center[1])
-        via_stack(cell, region.x, y, "met1", "met3")
-        pins.setdefault(net, []).append(vertical(cell, "met3", region.x, y - 0.2, edge))
-
-
-def supply_pin(cell, box, edge):
-    """Take a ring's supply up from its top left corner on met3 to the edge."""
-    corner_x = snap(box.x0 - RING_WIDTH / 2)
-    corner_y = snap(box.y1 + RING_WIDTH / 2)
-    via_stack(cell, corner_x, corner_y, "met1", "met3")
-    return vertical(cell, "met3", corner_x, corner_y - 0.2, edge)
 
 
 def channel_columns(lower_pins, upper_pins, track_y):

@@ -11,6 +11,18 @@ from fogmatch.ring import DEVICE_GAP, guard_ring, walls
 from fogmatch.route import horizontal, label, pad_side, vertical, via_stack
 from fogmatch.shapes import Box, Placement, around, placed, rect
 from fogmatch.tech import LAYERS, RULES, snap
+from vtc.rows import (
+    DEVICE_SPACING,
+    GATE_REACH,
+    RING_GAP,
+    RING_WIDTH,
+    TIE,
+    Block,
+    check_channel,
+    gate_pin,
+    region_pins,
+    supply_pin,
+)
 
 
 @dataclass(frozen=True)
@@ -24,19 +36,7 @@ class Spec:
     source: str = None
 
 
-@dataclass
-class Block:
-    cell: gdstk.Cell
-    kind: str
-    ring: Box
-    pins: dict
-    edge: float
-    devices: dict
-
-
 NAME = "vtc_ramp"
-RING_WIDTH = 0.6
-TIE = DEVICE_GAP + RING_WIDTH / 2
 
 # n mirror unit widths, a unit being four fingers over the two matched rows
 N_UNITS = {
@@ -117,14 +117,7 @@ N_BIAS = [XGPC, XGPM, XGNR, XGNL]
 # tallest n ring next to it, so that the VDD bridge clears the p ring's pins below that ring's top
 SIDE_RINGS = [[XSNB, XSND], [XGNM, XGNC], [XSPB, XSPD], [XIP5, XIP6, XIP1, XIP3, XIP2, XIP4, XGPT]]
 
-# Gap between the diffusions of two devices in one ring, so that their pins clear each other
-DEVICE_SPACING = 2.0
-
-# A gate pin sits this far left of its strap
-GATE_REACH = 1.0
-
-# Gaps between the outer edges of two rings of one kind, and of an n ring and a p ring
-RING_GAP = 1.0
+# Gap between the outer edges of an n ring and a p ring
 WELL_GAP = 2.0
 
 # The VDD bridge to the side's n rings keeps this far past the pins it crosses
@@ -195,22 +188,11 @@ def devices(cell, specs, x, y):
 
 def device_pins(cell, device, spec, edge, layer, pins):
     """Take a device's gate, drains and any source net up to the edge on a layer."""
-    # Take the gate out left of its strap
-    strap = device.strap
-    gate_x = snap(strap.x0 - GATE_REACH)
-    gate_y = snap(strap.center[1])
-    rect(cell, "met1", Box(gate_x - 0.2, strap.y0, strap.x0, strap.y1))
-    via_stack(cell, gate_x, gate_y, "met1", layer)
-    pins.setdefault(spec.gate, []).append(vertical(cell, layer, gate_x, gate_y - 0.2, edge))
-
-    # Take each drain, and each source with a net, up from the middle of its strip
+    pins.setdefault(spec.gate, []).append(gate_pin(cell, device.strap, edge, layer))
     regions = [(region, spec.drain) for region in device.drains]
     if spec.source:
         regions += [(region, spec.source) for region in device.sources]
-    for region, net in regions:
-        y = snap(region.strip.center[1])
-        via_stack(cell, region.x, y, "met1", layer)
-        pins.setdefault(net, []).append(vertical(cell, layer, region.x, y - 0.2, edge))
+    region_pins(cell, regions, edge, pins, layer)
 
 
 def ring_block(name, specs):
@@ -233,11 +215,8 @@ def ring_block(name, specs):
     for device, spec in zip(placed_devices, specs):
         device_pins(cell, device, spec, edge, "met2", pins)
     if kind == "nfet":
-        corner_x = snap(box.x0 - RING_WIDTH / 2)
-        corner_y = snap(box.y1 + RING_WIDTH / 2)
-        via_stack(cell, corner_x, corner_y, "met1", "met3")
-        pins["VSS"] = [vertical(cell, "met3", corner_x, corner_y - 0.2, edge)]
-    return Block(cell, kind, box, pins, edge, dict(zip(specs, placed_devices)))
+        pins["VSS"] = [supply_pin(cell, box, edge)]
+    return Block(cell, box, pins, edge, kind, dict(zip(specs, placed_devices)))
 
 
 def side_row():
@@ -369,14 +348,6 @@ def p_half():
     via_stack(cell, pcas_x, strap.center[1], "met1", "met3")
     pins["pcas"].append(vertical(cell, "met3", pcas_x, source_y - 0.2, source.extent.y1))
     return cell, source, pins
-
-
-def check_channel(columns):
-    """Refuse two met3 columns of different nets that would touch in the channel."""
-    for index, (net, x, low, high) in enumerate(columns):
-        for other, x_other, low_other, high_other in columns[index + 1 :]:
-            if net != other and abs(x - x_other) < 0.7 and low < high_other + 0.3 and low_other < high + 0.3:
-                raise ValueError(f"channel columns of {net} and {other} collide at x = {x} um")
 
 
 def free_x(low, high, taken):

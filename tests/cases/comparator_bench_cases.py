@@ -84,7 +84,7 @@ def comparator(**values):
 # The ramp's currents change over from DUMP to BP and BN linearly within
 # 50 mV of half the supply, so on a linear START edge they carry the charge
 # of an ideal change-over at the edge's middle. The change-over then passes
-# a 1 ps RC, which delays that charge by 1 ps.
+# an RC of STEER_LAG, which delays that charge by STEER_LAG.
 STEER = "min(1, max(0, 0.5 + (v(START,VSS) - v(VDD,VSS)/2)/0.1))"
 STEER_LAG = 50e-12
 

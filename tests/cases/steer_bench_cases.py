@@ -1,6 +1,7 @@
 """Stand-ins and logs for the steer bench"""
 
 from cases.comparator_bench_cases import STEER, STEER_LAG
+from cases.fft_cases import LOG_HEAD
 
 # Starts of B_P over the five conversions, as the deck sets them, and B_N
 # about 1.5 V
@@ -63,19 +64,7 @@ def ramp(**values):
     ]) + "\n"
 
 
-# A run.log as ngspice writes it under signoff, conversion lines left out
-LOG_HEAD = """
-Note: Compatibility modes selected: hs a
-
-
-Circuit: * run at tt, 3.3 v, 27 c
-
-Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-
-Using SPARSE 1.3 as Direct Linear Solver
-Initial Transient Solution
-"""
-
+# The end of a run.log as ngspice writes it under signoff, after the conversion lines
 LOG_TAIL = "Note: Simulation executed from .control section \n"
 
 FIELDS = ("start_p", "start_n", "time_p", "time_n", "step_p", "step_n", "pcas", "ncas", "ibout", "icmp")
