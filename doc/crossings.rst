@@ -33,7 +33,7 @@ These figures are from ``make crossings`` on the cells of this release.
 =================================  ==========  ==========  ==========  ==========
 Figure                             ff_hot_low  ss_low_rc   ff_high_rc  Limit
 =================================  ==========  ==========  ==========  ==========
-ramp bench rows met                13 of 13    13 of 13    13 of 13
+ramp rows met, before steering   13 of 13    13 of 13    13 of 13
 slope mismatch_pct, no mismatch    0.057 %     0.056 %     0.055 %
 offset_mv, no mismatch             -0.36 mV    -0.24 mV    -0.11 mV
 method_gap_mv                      0.014 mV    0.026 mV    0.001 mV    0.3 mV

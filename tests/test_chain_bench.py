@@ -30,7 +30,7 @@ DELAY = 5e-9
 # B opens at the middle of the SB edge. STOP is low until the crossing, so
 # the ramp's START follows the window pulse, and the ramp stand-in delivers
 # the charge of a change-over at the middle of that pulse's 0.2 ns edge, at
-# 57 ns, delayed by its own 1 ps filter.
+# 57 ns, delayed by its own filter of STEER_LAG.
 SAMPLED = 50e-9
 STARTED = 57e-9
 CLOSED = STARTED + STEER_LAG
@@ -276,9 +276,6 @@ def test_stand_in_refuses_an_empty_window():
 # Study variants
 
 INSTANCES = {"switch": ("Xp", "Xn"), "ramp": ("Xr",), "comparator": ("Xc",)}
-
-# chain_study.py still defines ideal_ramp on the old ports, VDD VSS IBIAS
-# OUTP OUTN IBOUT, so its six ports meet the eight nets of Xr
 REAL = {"switch": "vtc_switch", "ramp": "vtc_ramp", "comparator": "vtc_comparator"}
 
 
@@ -292,11 +289,7 @@ def subcircuit_ports(deck, name):
     return found[0]
 
 
-@pytest.mark.parametrize("part", [
-    "switch",
-    "ramp",
-    "comparator",
-])
+@pytest.mark.parametrize("part", ["switch", "ramp", "comparator"])
 def test_variant_places_the_ideal_cell(part):
     deck = BENCH.read_text()
     made = study.variant(deck, part)

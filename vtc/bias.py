@@ -9,8 +9,8 @@ from fogmatch.ring import DEVICE_GAP, guard_ring, walls
 from fogmatch.route import VIA1_INSET, horizontal, label, vertical, via_stack
 from fogmatch.shapes import Box, Placement, placed, rect
 from fogmatch.tech import RULES, snap, snap_up
-from vtc.comparator import CHANNEL_PITCH, channel_clear, channel_columns, cover, plain_mirror, side, span
-from vtc.rows import GATE_REACH, RING_GAP, RING_WIDTH, TIE, Block, gate_pin, region_pins, supply_pin
+from vtc.comparator import CHANNEL_PITCH, channel_clear, channel_columns, plain_mirror, side, span
+from vtc.rows import GATE_REACH, RING_GAP, RING_WIDTH, TIE, Block, cover, gate_pin, region_pins, supply_pin
 from vtc.switch import CAP_GAP, LEAD_REACH
 
 NAME = "vtc_bias"

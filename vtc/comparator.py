@@ -7,7 +7,7 @@ from fogmatch.mos import mos
 from fogmatch.pair import pair
 from fogmatch.ring import DEVICE_GAP, guard_ring, walls
 from fogmatch.route import horizontal, label, vertical, via_stack
-from fogmatch.shapes import Box, Placement, around, placed, rect
+from fogmatch.shapes import Box, Placement, placed, rect
 from fogmatch.tech import RULES, snap
 from vtc.rows import (
     DEVICE_SPACING,
@@ -17,6 +17,7 @@ from vtc.rows import (
     TIE,
     Block,
     check_channel,
+    cover,
     gate_pin,
     region_pins,
 )
@@ -152,13 +153,6 @@ def channel_clear(columns):
 def span(columns, net):
     xs = [x for name, x, _, _ in columns if name == net]
     return max(xs) - min(xs)
-
-
-def cover(cell, rings, layers):
-    """Cover a side's rings and the gaps between them with one shape a layer, so that no notch is left."""
-    outer = around([ring.grown(RING_WIDTH) for ring in rings])
-    for layer, margin in layers:
-        rect(cell, layer, outer.grown(margin))
 
 
 def build():

@@ -9,7 +9,7 @@ from fogmatch.mirror import EDGE_MARGIN, GROUP_GAP, Cascode, mirror
 from fogmatch.mos import mos
 from fogmatch.ring import DEVICE_GAP, guard_ring, walls
 from fogmatch.route import horizontal, label, pad_side, vertical, via_stack
-from fogmatch.shapes import Box, Placement, around, placed, rect
+from fogmatch.shapes import Box, Placement, placed, rect
 from fogmatch.tech import LAYERS, RULES, snap
 from vtc.rows import (
     DEVICE_SPACING,
@@ -19,6 +19,7 @@ from vtc.rows import (
     TIE,
     Block,
     check_channel,
+    cover,
     gate_pin,
     region_pins,
     supply_pin,
@@ -534,9 +535,7 @@ def build():
     horizontal(top, "met2", left_x - 0.3, right_x + 0.3, bridge_y)
     via_stack(top, left_x, bridge_y, "met1", "met2")
     via_stack(top, right_x, bridge_y, "met1", "met2")
-    cover = around([ring.grown(RING_WIDTH) for ring in n_rings]).grown(RULES["hvdifftap.19"])
-    rect(top, "nwell", cover)
-    rect(top, "hvi", cover)
+    cover(top, n_rings, [("nwell", RULES["hvdifftap.19"]), ("hvi", RULES["hvdifftap.19"])])
 
     # Label the supplies on their rings
     label(top, "met1", "VSS", walls(sink.boxes[0], RING_WIDTH)["bottom"])

@@ -6,7 +6,7 @@ import gdstk
 
 from fogmatch.ring import DEVICE_GAP
 from fogmatch.route import vertical, via_stack
-from fogmatch.shapes import Box, rect
+from fogmatch.shapes import Box, around, rect
 from fogmatch.tech import snap
 
 RING_WIDTH = 0.6
@@ -55,6 +55,13 @@ def supply_pin(cell, box, edge):
     corner_y = snap(box.y1 + RING_WIDTH / 2)
     via_stack(cell, corner_x, corner_y, "met1", "met3")
     return vertical(cell, "met3", corner_x, corner_y - 0.2, edge)
+
+
+def cover(cell, rings, layers):
+    """Cover a side's rings and the gaps between them with one shape a layer, so that no notch is left."""
+    outer = around([ring.grown(RING_WIDTH) for ring in rings])
+    for layer, margin in layers:
+        rect(cell, layer, outer.grown(margin))
 
 
 def check_channel(columns):

@@ -12,8 +12,8 @@ from fogmatch.ring import DEVICE_GAP, guard_ring, walls
 from fogmatch.route import VIA2_INSET, horizontal, label, vertical, via_band, via_stack
 from fogmatch.shapes import Box, Placement, placed, rect
 from fogmatch.tech import RULES, snap
-from vtc.comparator import channel_clear, cover
-from vtc.rows import DEVICE_SPACING, GATE_REACH, RING_GAP, RING_WIDTH, TIE, Block, gate_pin, region_pins, supply_pin
+from vtc.comparator import channel_clear
+from vtc.rows import DEVICE_SPACING, GATE_REACH, RING_GAP, RING_WIDTH, TIE, Block, cover, gate_pin, region_pins, supply_pin
 
 NAME = "vtc_switch"
 L = 0.5

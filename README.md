@@ -238,7 +238,7 @@ The centroid check fails when the nets of a matched group have unequal unit coun
 | Path | Contains |
 |---|---|
 | fogmatch/ | the primitives library and its layout checks |
-| vtc/ | a layout generator for each converter cell, and the sizing budget |
+| vtc/ | a layout generator for each converter cell, their shared ring and pin helpers (rows.py), and the sizing budget |
 | cells/ | SPICE schematics, one per cell |
 | benches/ | ngspice testbenches and the scripts that turn their results into figures |
 | signoff/ | the sign-off configuration vtc.toml, the locked specification vtc.limits.toml, the pending list, crossings.toml, which `make crossings` uses, and chain_study.toml, which `make chain-study` uses |
